@@ -4,6 +4,7 @@ CONFIG := signoff/biaxon.toml
 BENCHES := linearity summation mac wakeup supply loop replica
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 .PHONY: all build unit signoff test typical clean
 

@@ -13,7 +13,7 @@ XB VDD VSS IBIAS EN ENB VREF NB PB VBN2 VBC IOA ITAIL bias
 XR VDD VSS VREF SN SNF SP SPF NB PB EN ENB wref
 
 * synapses and summing node
-XA VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VW0 VW1 VW2 VW3 VW4 VW5 VW6 VW7 VREF SN SP SUMN VBN2 VBC VDD VSS synarray
+XA VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VW0 VW1 VW2 VW3 VW4 VW5 VW6 VW7 VREF SN SP SUMN VBN2 VBC NB EN ENB VDD VSS synarray
 XS VDD VSS VREF SUMN SUMO SUM IOA EN ENB sumamp
 XK VDD VSS SUM SUMN VREF EN ENB CLAMP CLAMPB clamp
 

@@ -1,5 +1,5 @@
 * OTANNO weight converter
-.subckt wconv VW SN SP TAILA TAILB VDD VSS
+.subckt wconv VW SN SP TAILA TAILB EN ENB VDD VSS
 
 * I1 branch, on above VREF
 XM1 D1 VW SN VSS sg13_hv_nmos w=1u l=7u ng=1      ; beta 12 uA/V2, about equal to M9
@@ -12,10 +12,15 @@ XM7 TAILA D2 VSS VSS sg13_hv_nmos w=6u l=2u ng=1  ; tail unit 3
 XM8 TAILA D2 VSS VSS sg13_hv_nmos w=6u l=2u ng=1  ; tail unit 4
 
 * I2 branch, on below VREF
-XM9 D9 VW SP VDD sg13_hv_pmos w=1.8u l=4u ng=1    ; W trimmed 10% so both weight signs give equal gain at tt
+XM9 D9 VW SP VDD sg13_hv_pmos w=1.72u l=4u ng=1   ; W trimmed so the sign gain ratio is centred between ss_cold and ff_hot
 XM10 D9 D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1    ; unit of the 1:4 tail mirror
 XM11 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; same units as pair A's tail
 XM12 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 2
 XM13 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 3
 XM14 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 4
+
+* power-down parking of the mirror gates
+XM15 D1 EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1     ; minimum switch, L = 1 um for leakage
+XM16 D2 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XM17 D9 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends wconv

@@ -21,7 +21,7 @@ XM16 GSN ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1       ; park shunt off
 XM17 SN EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1         ; SN to VDD so every converter is off
 
 * PMOS follower loop for SP
-XM20 DRP GRP SP VDD sg13_hv_pmos w=28.8u l=4u ng=1     ; 16 converter copies at 1 uA
+XM20 DRP GRP SP VDD sg13_hv_pmos w=27.52u l=4u ng=1    ; 16 converter copies at 1 uA
 XM21 DRP NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1        ; 1 uA out of the replica drain
 XM22 VSS DRP GSP VDD sg13_hv_pmos w=4u l=1u ng=1       ; follower lowers the shunt gate below the replica drain
 XM23 GSP PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1        ; 1 uA follower bias
