@@ -9,12 +9,13 @@ import numpy as np
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.bilinear import fit_grid
+from tools.bilinear import fit_grid, grid_levels
 from tools.rawdata import DataError, fail, format_figure, read_columns, run_folder
 
 PROGRAM = "linearity"
 GRID_FILE = "grid.txt"
-COLUMNS = ("x", "w", "out", "dp", "dn")
+COLUMNS = ("x", "w", "out", "dp", "dn", "m3", "m4", "m5", "m6")
+MARGINS = ("m3", "m4", "m5", "m6")
 MISMATCH_LIMIT_PCT = 10
 
 
@@ -33,12 +34,36 @@ def parse_shape(text):
     return nx, nw
 
 
+def sign_gain_ratio(x, w, out):
+    """Gain for the most negative weight over that for the most positive one.
+
+    Each gain is the change of the slope d out / d x between zero weight and the weight level, so a
+    zero-weight coupling of x to the output cancels."""
+    levels, index = grid_levels(w, "w")
+    if len(levels) < 3 or not (levels[0] < 0 < levels[-1]) or 0.0 not in levels:
+        raise DataError("the weight levels need a negative end, zero and a positive end for the sign gain ratio")
+
+    def slope(level):
+        inside = index == int(np.flatnonzero(levels == level)[0])
+        if np.ptp(x[inside]) <= 0:
+            raise DataError(f"x does not move at w = {level:.6g} V")
+        return float(np.polyfit(x[inside], out[inside], 1)[0])
+
+    centre = slope(0.0)
+    positive = (slope(levels[-1]) - centre) / levels[-1]
+    negative = (slope(levels[0]) - centre) / levels[0]
+    if positive == 0:
+        raise DataError("the gain for positive weights is zero")
+    return negative / positive
+
+
 def measure(path, shape=(9, 9)):
     """Figures of one grid file, as (ordered figures, worst quadrant label)."""
     path = Path(path)
     data = read_columns(path, COLUMNS, min_rows=9)
     try:
         fit = fit_grid(data["x"], data["w"], data["out"], shape)
+        ratio = sign_gain_ratio(data["x"], data["w"], data["out"])
     except DataError as error:
         error.path = path
         raise
@@ -48,6 +73,8 @@ def measure(path, shape=(9, 9)):
         "within_10pct": 1 if fit.mm_error_pct <= MISMATCH_LIMIT_PCT else 0,
         "bus_delta_mv": 1000 * float(np.max(np.abs(data["dp"] - data["dn"]))),
         "worst_quadrant_pct": fit.worst_quadrant_pct,
+        "sign_gain_ratio": ratio,
+        "mirror_margin_mv": 1000 * float(min(np.min(data[name]) for name in MARGINS)),
     }
     return figures, fit.worst_quadrant
 
