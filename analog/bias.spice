@@ -23,10 +23,10 @@ XM12 E NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1          ; 2 uA, follower plus dio
 XM13 VBN2 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1      ; parks the cascode gates
 
 * VBC, a diode and a resistor drop below VDD
-* The drop tracks VT and grows with the wcs resistor at ss_cold, where the mirror needs the most
-* headroom, and shrinks at ff_hot, where the cascodes need it
+* The drop tracks VT, and the rppd's small spread keeps the mirror and its cascodes inside a
+* window that is only about 270 mV wide at ff_hot
 XM14 VBD VBD VDD VDD sg13_hv_pmos w=1u l=3u ng=1       ; VSG about VT plus 0.2 V at 1 uA
-XR14 VBD VBC VDD rhigh w=0.5u l=85u                    ; 230 kohm, 0.23 V at typ
+XR14 VBD VBC VSS rppd w=0.5u l=558u                    ; 290 kohm, 0.29 V at typ
 XM15 VBC NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1        ; 1 uA
 XM16 VBC EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1        ; parks the mirror cascodes
 .ends bias

@@ -6,10 +6,10 @@ XM1 LP VBN2 DP VSS sg13_hv_nmos w=60u l=1u ng=6   ; overdrive near 0.1 V at 24 u
 XM2 SUMN VBN2 DN VSS sg13_hv_nmos w=60u l=1u ng=6 ; matched to M1
 
 * standing bus current
-* 10 uA on each bus keeps the mirror out of weak inversion at small weights, which closes its
+* 20 uA on each bus keeps the mirror out of weak inversion at small weights, which closes its
 * headroom window at ff_hot (about 40 mV left for the cascodes without it)
-XM7 DP NB VSS VSS sg13_hv_nmos w=20u l=4u ng=2    ; ten 1 uA units of the NB rail
-XM8 DN NB VSS VSS sg13_hv_nmos w=20u l=4u ng=2    ; matched to M7
+XM7 DP NB VSS VSS sg13_hv_nmos w=40u l=4u ng=4    ; twenty 1 uA units of the NB rail
+XM8 DN NB VSS VSS sg13_hv_nmos w=40u l=4u ng=4    ; matched to M7
 
 * cascode mirror, LP side diode
 XM3 X1 LP VDD VDD sg13_hv_pmos w=60u l=2u ng=6    ; 120 um2, overdrive 0.25 V at 50 uA raises LP at small currents
