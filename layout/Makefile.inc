@@ -5,7 +5,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := $(BUILD)/gds
 SYNARRAY_GDS := $(GDS_DIR)/synarray.gds
 
-.PHONY: layout drc lvs pex rules
+.PHONY: layout drc lvs pex rules picture
 
 layout: $(SYNARRAY_GDS)
 
@@ -24,3 +24,6 @@ pex: layout
 
 rules: layout
 	$(PYTHON) layout/rules.py $(SYNARRAY_GDS)
+
+picture: layout
+	$(PYTHON) layout/png.py $(SYNARRAY_GDS) doc/synarray_layout.png
