@@ -152,14 +152,29 @@ def measure(layout, cell):
     return figures
 
 
+def check_netlist(path, cell_name):
+    """The extracted netlist must hold the cell measured, so the figures belong to the simulated layout."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: netlist can't be read ({error.strerror})") from None
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if cell_name.lower() not in names:
+        raise MeasureError(f"{path}: the netlist has no subcircuit {cell_name}, the top cell of the GDS")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and wide-metal spacing on a GDS.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--top", help="top cell, needed when the GDS has several")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the top cell")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.top)
+        if args.netlist:
+            check_netlist(args.netlist, cell.name)
         figures = measure(layout, cell)
     except MeasureError as error:
         print(f"rules: {error}", file=sys.stderr)

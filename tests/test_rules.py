@@ -359,3 +359,25 @@ def test_layer_numbers_match_kit():
     text = lyp.read_text()
     for name, (layer, datatype) in LAYERS.items():
         assert f"<name>{name}.drawing</name>\n    <source>{layer}/{datatype}</source>" in text
+
+
+# extracted netlist of the measured cell
+
+def test_netlist_holding_the_top_cell(tmp_path):
+    gds = draw(tmp_path / "case.gds", {"Activ": [(0, 0, 1, 1)], "pSD": [(-0.1, 1.9, 1.1, 3.1)]})
+    (tmp_path / "top.spice").write_text("* extracted\n.SUBCKT top A B\nR1 A B 1k\n.ENDS\n")
+    code, found, err = run(gds, "--netlist", str(tmp_path / "top.spice"))
+    assert code == 0, err
+    assert found["lu_b_violations"] == 1
+
+
+@pytest.mark.parametrize("text", ["* extracted\n.subckt other A B\n.ends\n", ""])
+def test_netlist_without_the_top_cell(tmp_path, text):
+    gds = draw(tmp_path / "case.gds", {"Activ": [(0, 0, 1, 1)]})
+    (tmp_path / "other.spice").write_text(text)
+    assert_refused(*run(gds, "--netlist", str(tmp_path / "other.spice")), "no subcircuit top")
+
+
+def test_missing_netlist(tmp_path):
+    gds = draw(tmp_path / "case.gds", {"Activ": [(0, 0, 1, 1)]})
+    assert_refused(*run(gds, "--netlist", str(tmp_path / "none.spice")), "netlist can't be read")
