@@ -13,7 +13,8 @@ XM6 PB EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1          ; parks the PMOS rail
 
 * outputs to the amplifier and the activation tail
 XM7 IOA NB VSS VSS sg13_hv_nmos w=10u l=4u ng=1        ; 5 uA into the op-amp reference diode
-XM8 ITAIL NB VSS VSS sg13_hv_nmos w=10u l=4u ng=1      ; 5 uA activation tail
+XM8 ITAIL NB VSS VSS sg13_hv_nmos w=20u l=8u ng=2      ; 5 uA activation tail, L = 8 um halves the drift with TAIL that skewed the two swings
+XM18 ITAIL EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1      ; parks the activation tail high, which cuts its NMOS pair off
 
 * VBN2, VREF plus a VT-free step
 XM9 VDD VREF E VSS sg13_hv_nmos w=20u l=1u ng=2        ; wide follower, overdrive near zero
@@ -21,6 +22,7 @@ XM10 VBN2 VBN2 E VSS sg13_hv_nmos w=1u l=8u ng=1       ; narrow diode, overdrive
 XM11 VBN2 PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1       ; 1 uA into the diode
 XM12 E NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1          ; 2 uA, follower plus diode
 XM13 VBN2 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1      ; parks the cascode gates
+XM17 E EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1          ; parks E high, so XM9 carries nothing while XM12 is off
 
 * VBC, a diode and a resistor drop below VDD
 * The drop tracks VT, and the rppd's small spread keeps the mirror and its cascodes inside a

@@ -44,4 +44,6 @@ XRF4 F3 SUMN VSS rppd w=1u l=29.9u
 XSP IB EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XSN1 D1 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XSN2 D2 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+* tail to VSS, so the PMOS pair is cut off rather than floating
+XSN3 TAILP ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends sumamp

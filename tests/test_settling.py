@@ -9,7 +9,7 @@ import pytest
 
 from tools import settling
 from tools.rawdata import DataError, write_columns
-from tools.settling import measure_wakeup
+from tools.settling import excursion, measure_wakeup, ready_span
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "settling"
@@ -379,3 +379,94 @@ def test_bad_early_episode_fails(given):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "--early" in result.stderr
+
+
+# SUM excursion before READY
+
+def test_excursion_above_and_below_band():
+    time = np.linspace(0, 10, 11)
+    floor, ceiling = np.zeros(11), np.ones(11)
+    above = np.where(time == 4, 1.3, 0.5)
+    below = np.where(time == 6, -0.2, 0.5)
+    assert excursion(time, above, floor, ceiling, 0, 10) == pytest.approx(0.3)
+    assert excursion(time, below, floor, ceiling, 0, 10) == pytest.approx(0.2)
+    # the larger of the two, whichever comes first
+    assert excursion(time, np.minimum(above, 1.3) + np.minimum(below - 0.5, 0), floor, ceiling, 0, 10) == pytest.approx(0.3)
+    late_big = np.where(time == 2, 1.1, np.where(time == 8, -0.4, 0.5))
+    assert excursion(time, late_big, floor, ceiling, 0, 10) == pytest.approx(0.4)
+
+
+def test_excursion_inside_band_and_window():
+    time = np.linspace(0, 10, 11)
+    floor, ceiling = np.zeros(11), np.ones(11)
+    assert excursion(time, np.full(11, 0.7), floor, ceiling, 0, 10) == 0
+    spike = np.where(time == 9, 2.0, 0.5)
+    assert excursion(time, spike, floor, ceiling, 0, 7.5) == 0
+    # a window edge between samples is interpolated: 0.5 + (2.0 - 0.5) / 2 at 8.5
+    assert excursion(time, spike, floor, ceiling, 0, 8.5) == pytest.approx(0.25)
+
+
+def test_episode_excursion_before_ready_only():
+    record = wake_record(THREE_WAKES[:1])
+    data = dict(record.data)
+    data["sum"] = data["sum"].copy()
+    time = data["time"]
+    fall = record.falls[0]
+    before = np.flatnonzero((time > fall + 10e-9) & (time < fall + record.delay - 5e-9))[0]
+    after = np.flatnonzero(time > fall + record.delay + 20e-9)[0]
+    data["sum"][before] = VREF - 0.03
+    data["sum"][after] = VREF - 0.05
+    _, episodes = measure_wakeup(data, ["full"])
+    assert episodes[0].sum_excursion == pytest.approx(0.03, rel=1e-6)
+
+
+def test_negative_swing_band():
+    # a swing below VREF: a dip under the final value is outside, one between them is not
+    wakes = [Wake("full", swing=-0.4, tau_sum=5e-9, act=-0.7, tau_act=5e-9)]
+    record = wake_record(wakes)
+    data = dict(record.data)
+    data["sum"] = data["sum"].copy()
+    time = data["time"]
+    index = np.flatnonzero((time > record.falls[0] + 30e-9) & (time < record.falls[0] + record.delay))[0]
+    data["sum"][index] = VREF - 0.2
+    _, episodes = measure_wakeup(data, ["full"])
+    assert episodes[0].sum_excursion == 0
+    data["sum"][index] = VREF - 0.45
+    _, episodes = measure_wakeup(data, ["full"])
+    swing_final = final(-0.4, 5e-9, record.length)
+    assert episodes[0].sum_excursion == pytest.approx(abs(-0.45 - swing_final), rel=1e-3)
+
+
+# READY span
+
+@dataclass
+class Delay:
+    ready_cycles: float
+
+
+@pytest.mark.parametrize("delays", [[4.02, 4.98, 4.5], [4.98, 4.5, 4.02]])
+def test_ready_span_either_order(delays):
+    assert ready_span([Delay(value) for value in delays]) == (4.02, 4.98)
+
+
+def test_ready_span_without_episode_fails():
+    with pytest.raises(DataError, match="no episode"):
+        ready_span([])
+
+
+def test_script_prints_span_and_excursion():
+    result = run_script("--roles", CASE_ROLES, "--span", "--excursion", folder=CASE)
+    assert result.returncode == 0, result.stderr
+    figures = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
+    names = [name for name, _ in figures]
+    assert names == ["settle_error_pct", "sum_excursion_mv"] * 3 + ["ready_earliest_cycles", "ready_latest_cycles"]
+    assert float(figures[-2][1]) == pytest.approx(4.75, rel=1e-6)
+    assert float(figures[-1][1]) == pytest.approx(4.75, rel=1e-6)
+    assert [float(value) for name, value in figures if name == "sum_excursion_mv"] == [0, 0, 0]
+
+
+def test_script_span_with_early_fails():
+    result = run_script("--roles", CASE_ROLES, "--span", "--early", "1", folder=CASE)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "--early and --span" in result.stderr

@@ -35,6 +35,7 @@ class Episode:
     sum_final: float
     vref_final: float
     act_final: float
+    sum_excursion: float = float("nan")
     sum_error_pct: float = float("nan")
     act_error_pct: float = float("nan")
 
@@ -87,6 +88,18 @@ def window_mean(time, values, start, end):
     return float(np.trapezoid(points, times) / (end - start))
 
 
+def excursion(time, values, floor, ceiling, start, end):
+    """Largest distance of values outside the band [floor, ceiling] over [start, end], 0 inside it.
+
+    floor and ceiling are sampled with values; the record is piecewise linear, so the extremes lie
+    on the samples or on the window's ends."""
+    inside = (time > start) & (time < end)
+    points = [np.concatenate([[np.interp(start, time, series)], series[inside], [np.interp(end, time, series)]])
+              for series in (values, floor, ceiling)]
+    values, floor, ceiling = points
+    return float(np.max(np.maximum(0.0, np.maximum(values - ceiling, floor - values))))
+
+
 def measure_episode(number, role, data, t_fall, t_end, period, level):
     time, ready = data["time"], data["ready"]
     where = f"episode {number} ({role})"
@@ -112,8 +125,13 @@ def measure_episode(number, role, data, t_fall, t_end, period, level):
         raise DataError(f"{where}: the last {FINAL_SHARE:.0%} of the episode holds {samples} samples, at least {FINAL_SAMPLES} needed")
     finals = {name: window_mean(time, data[name], start, t_end) for name in ("sum", "vref", "act")}
 
+    # SUM outside the band between VREF and its final value, from PD falling to READY
+    vref = data["vref"]
+    sum_final = np.full_like(vref, finals["sum"])
+    sum_excursion = excursion(time, data["sum"], np.minimum(vref, sum_final), np.maximum(vref, sum_final), t_fall, t_ready)
+
     return Episode(
-        number=number, role=role, t_fall=t_fall, t_end=t_end, t_ready=t_ready,
+        number=number, role=role, t_fall=t_fall, t_end=t_end, t_ready=t_ready, sum_excursion=sum_excursion,
         ready_cycles=delay / period,
         sum_ready=float(np.interp(t_ready, time, data["sum"])),
         act_ready=float(np.interp(t_ready, time, data["act"])),
@@ -169,6 +187,14 @@ def measure_wakeup(data, roles, vlogic=None):
     return period, episodes
 
 
+def ready_span(episodes):
+    """Earliest and latest READY delay of the episodes, in clock periods."""
+    if not episodes:
+        raise DataError("no episode, so no READY delay")
+    delays = [episode.ready_cycles for episode in episodes]
+    return min(delays), max(delays)
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise DataError(f"bad arguments: {message}")
@@ -181,6 +207,10 @@ def main(argv=None):
     parser.add_argument("--vlogic", type=float, help="logic supply in V (default: the maximum of pd)")
     parser.add_argument("--early", default="", help="episodes (from 1) whose PD fell just before a clock edge; "
                         "their READY delay is printed as ready_cycles_early")
+    parser.add_argument("--span", action="store_true", help="print the earliest and latest READY delay of the record "
+                        "(ready_earliest_cycles, ready_latest_cycles) in place of each episode's delay")
+    parser.add_argument("--excursion", action="store_true", help="print each episode's largest SUM excursion outside "
+                        "the band between VREF and the final value, before READY (sum_excursion_mv)")
     try:
         arguments = parser.parse_args(argv)
         roles = [role.strip() for role in arguments.roles.split(",")]
@@ -190,6 +220,8 @@ def main(argv=None):
             raise DataError(f"bad arguments: --early takes episode numbers, not {arguments.early!r}") from None
         if early - set(range(1, len(roles) + 1)):
             raise DataError(f"bad arguments: --early names an episode outside 1..{len(roles)}")
+        if early and arguments.span:
+            raise DataError("bad arguments: --early and --span both name the READY delays")
         path = run_folder(arguments.dir) / WAKE_FILE
         data = read_columns(path, COLUMNS, min_rows=2)
         try:
@@ -201,12 +233,20 @@ def main(argv=None):
         return fail(PROGRAM, error)
 
     for episode in episodes:
-        name = "ready_cycles_early" if episode.number in early else "ready_cycles"
-        print(f"{name} = {format_figure(episode.ready_cycles)}")
+        if not arguments.span:
+            name = "ready_cycles_early" if episode.number in early else "ready_cycles"
+            print(f"{name} = {format_figure(episode.ready_cycles)}")
         print(f"settle_error_pct = {format_figure(episode.settle_error_pct)}")
+        if arguments.excursion:
+            print(f"sum_excursion_mv = {format_figure(1000 * episode.sum_excursion)}")
+    if arguments.span:
+        earliest, latest = ready_span(episodes)
+        print(f"ready_earliest_cycles = {format_figure(earliest)}")
+        print(f"ready_latest_cycles = {format_figure(latest)}")
     print(f"clock period {period * 1e9:.4g} ns")
     for episode in episodes:
         print(f"episode {episode.number} ({episode.role}): ready after {episode.ready_cycles:.3f} cycles, "
+              f"excursion {1000 * episode.sum_excursion:.3g} mV, "
               f"sum {episode.sum_error_pct:.3g} % act {episode.act_error_pct:.3g} % worst {episode.worst}")
     return 0
 
