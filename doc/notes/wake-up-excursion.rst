@@ -1,0 +1,38 @@
+SUM excursion at wake-up
+========================
+
+At every wake-up, zero weight included, SUM rose about 1 V above VREF within 0.1 us of PD falling
+and the activation saturated. SUM came back to VREF about 0.75 us after PD fell, well before the
+clamp opens, so READY and the settling figures did not show it. The wakeup bench now prints the
+largest distance of SUM outside the band between VREF and its final value, from PD falling to
+READY (sum_excursion_mv). The row sum_excursion holds it to 25 mV, about 5 % of full scale, which
+keeps the activation in its linear range so that nothing downstream sees a false output before READY.
+
+Cause
+  In power-down the driver gate D1 is parked at VSS and SUM is held at VREF, so the Miller
+  capacitor (1.7 pF from D1 to the output) holds about VREF. In operation it holds VREF minus the
+  driver's VGS, about 0.7 V. When EN rises, the class-A source (35 uA) and the pair tail start
+  together, but the driver stays off until D1 reaches its threshold. Until then nothing can sink
+  current at the output. The source charges it, and the Miller capacitor couples every step of D1
+  into the output. This is a positive feedback loop while the driver is off: the output rises, SUMN
+  follows through the closed clamp gate, the pair steers its whole tail into D1, and D1 lifts the
+  output further. Once the driver conducts, the output slews back at the tail current over the
+  Miller capacitor (2.9 V/us), which takes about 0.3 us. A scratch deck at tt shows SUM at +0.92 V,
+  D1 at 1.0 V and D2 still at 0.03 V, 0.15 us after PD falls.
+
+What we tried
+  A 0.5 us RC (rhigh and MIM) on the class-A source gate, so the source comes up after the driver.
+  The peak at tt fell to +0.53 V, because the Miller coupling of D1 stays. At ss_cold the weak source
+  could not supply the array's bus current while the summer cascodes were still off, and SUM sat
+  0.46 V below VREF for 0.5 us, so the RC was dropped.
+
+  A series gate between the op-amp output and SUM, open while the clamp is closed, with SUM held at
+  VREF and SUMN shorted to the op-amp output. SUM then stayed within 40 mV (tt) and 64 mV
+  (ss_cold) of VREF, but the op-amp's own start-up transient drove about 20 uA through Rf into
+  VREF and moved it by 2 mV, twice the vref_shift limit.
+
+Status
+  Not fixed. A fix must hand the Miller capacitor its charge (about 1 pC) before the driver is
+  needed, without taking it from VREF. A precharge of D1 to the driver's threshold, or Miller
+  compensation through a cascode in the first stage so that D1 does not couple straight into the
+  output, are the candidates. Either changes the loop and must keep the phase margin rows.
