@@ -1,5 +1,5 @@
 * Bias distribution from IBIAS
-.subckt bias VDD VSS IBIAS EN ENB VREF NB PB VBN2 VBC IOA ITAIL
+.subckt bias VDD VSS IBIAS EN ENB VREF NB PB VBN2 VBC IOA ITAIL VPRE VPREP
 
 * input branch, opened in power-down
 XM1 IBIAS EN NB VSS sg13_hv_nmos w=2u l=0.5u ng=1      ; series switch, 2.5 V of gate drive when on
@@ -31,4 +31,12 @@ XM14 VBD VBD VDD VDD sg13_hv_pmos w=1u l=3u ng=1       ; VSG about VT plus 0.2 V
 XR14 VBD VBC VSS rppd w=0.5u l=558u                    ; 290 kohm, 0.29 V at typ
 XM15 VBC NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1        ; 1 uA
 XM16 VBC EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1        ; parks the mirror cascodes
+
+* converter mirror-gate levels for the array's precharge
+XM19 VPRE VPRE VSS VSS sg13_hv_nmos w=96u l=2u ng=16   ; 16 tail-mirror units at 1 uA, one unit's gate at the 62 nA standing current
+XM20 VPRE PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1       ; 1 uA
+XM21 VPRE ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1      ; parks the level at VSS
+XM22 VPREP VPREP VDD VDD sg13_hv_pmos w=64u l=2u ng=16 ; 16 converter PMOS diode units at 1 uA
+XM23 VPREP NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1      ; 1 uA
+XM24 VPREP EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1      ; parks the level at VDD
 .ends bias

@@ -1,5 +1,5 @@
 * OTANNO weight converter
-.subckt wconv VW SN SP TAILA TAILB EN ENB VDD VSS
+.subckt wconv VW SN SP TAILA TAILB CLAMP CLAMPB VPRE VPREP VDD VSS
 
 * I1 branch, on above VREF
 XM1 D1 VW SN VSS sg13_hv_nmos w=1u l=7u ng=1      ; beta 12 uA/V2, about equal to M9
@@ -19,8 +19,10 @@ XM12 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 2
 XM13 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 3
 XM14 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 4
 
-* power-down parking of the mirror gates
-XM15 D1 EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1     ; minimum switch, L = 1 um for leakage
-XM16 D2 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
-XM17 D9 ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+* mirror gates held at their standing level while the output is clamped
+* In power-down the levels are parked at the rails. At wake-up they come up from bias in well under
+* a clock period, so a branch with tens of nA at a small weight need not charge its mirror alone.
+XM15 D1 CLAMPB VPREP VDD sg13_hv_pmos w=1u l=1u ng=1 ; minimum switch, L = 1 um for leakage
+XM16 D2 CLAMP VPRE VSS sg13_hv_nmos w=1u l=1u ng=1
+XM17 D9 CLAMP VPRE VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends wconv

@@ -31,7 +31,8 @@ BUS_WIDTH = 0.38
 BUS_PITCH = 0.6
 MARGIN = 0.6
 
-GLOBAL_NETS = ["VSS", "VDD", "EN", "ENB", "SN", "SP", "VREF", "DP", "DN", "VBN2", "VBC", "NB"]
+GLOBAL_NETS = ["VSS", "VDD", "EN", "ENB", "CLAMP", "CLAMPB", "VPRE", "VPREP", "SN", "SP", "VREF", "DP", "DN",
+               "VBN2", "VBC", "NB"]
 SUMMER_NETS = ["SUMN", "LP", "X1", "X2"]
 PORTS = set(GLOBAL_NETS) | {"SUMN"}
 
@@ -323,9 +324,9 @@ def slice_items(i):
     # gap keeps the well tap clear of the PMOS implant.
     converter = Row("converter", [
         Island("n", 1, 7, [vw], [d1, "SN"]),
-        Island("n", 1, 1, ["ENB", "ENB"], [d2, "VSS", d9], gap=1.0),
+        Island("n", 1, 1, ["CLAMP", "CLAMP"], [d2, "VPRE", d9], gap=1.0),
         Island("p", 4, 2, [d1, d1], [d1, "VDD", d2], gap=1.5),
-        Island("p", 1, 1, ["EN"], [d1, "VDD"]),
+        Island("p", 1, 1, ["CLAMPB"], [d1, "VPREP"]),
         Island("p", 1.72, 4, [vw], [d9, "SP"]),
         Island("ntap", 4, 1, [], ["VDD"], gap=1.6),
     ])
