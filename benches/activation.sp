@@ -11,7 +11,7 @@ VENB enb 0 0
 VS sums mid 0
 RS sums sum 1k
 
-XB vdd 0 ibias en enb vref nb pb vbn2 vbc ioa itail bias
+XB vdd 0 ibias en enb vref nb pb vbn2 vbc ioa itail vpre vprep bias
 XT vdd 0 sum vref actp actn itail act
 
 * the op-amp's reference diode on IOA
