@@ -1,14 +1,26 @@
-* biaxon summing-node clamp: two hv transmission gates
-.subckt clamp VDD VSS SUM SUMN VREF EN ENB CLAMP CLAMPB
+* biaxon summing-node clamp and output hold: hv transmission gates
+.subckt clamp VDD VSS SUMF SUM SUMN VREF EN ENB CLAMP CLAMPB HOLD HOLDB
 
-* SUM to VREF, closed in power-down
-* small, because it only holds SUM against leakage while the op-amp output floats
-XN1 SUM ENB VREF VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XP1 SUM EN VREF VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* output SUM to VREF, closed in power-down and until edge 3
+* small, because it only holds SUM against leakage and the activation's gate charge
+XN1 SUM CLAMP VREF VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XP1 SUM CLAMPB VREF VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-* SUMN to SUM across Rf, closed while CLAMP is high
+* loop node SUMF to the output from edge 4
+* The op-amp settles behind this gate from edge 3, so neither its start-up nor the release of the
+* summing node reaches SUM, and SUM floats at VREF for the one period between. The gate opens a
+* period after the VREF gate, so the level shifters' 10 ns overlap can't join SUMF to VREF. Long and
+* narrow, about 20 kohm, so SUM's 150 fF load charges in tens of ns and barely kicks the loop.
+XN3 SUMF HOLDB SUM VSS sg13_hv_nmos w=1u l=4u ng=1
+XP3 SUMF HOLD SUM VDD sg13_hv_pmos w=2u l=4u ng=1
+
+* SUMN to SUMF across Rf, closed while CLAMP is high
 * 1.0 kohm worst case (ss_cold, 1.35 to 1.8 V) with 24 uA through it, 14 fF on SUMN when open
-XN2 SUMN CLAMP SUM VSS sg13_hv_nmos w=10u l=0.5u ng=1
+XN2 SUMN CLAMP SUMF VSS sg13_hv_nmos w=10u l=0.5u ng=1
 * twice the NMOS width to balance the lower hole mobility
-XP2 SUMN CLAMPB SUM VDD sg13_hv_pmos w=20u l=0.5u ng=1
+XP2 SUMN CLAMPB SUMF VDD sg13_hv_pmos w=20u l=0.5u ng=1
+
+* loop node to VREF in power-down, while the op-amp output floats
+XN4 SUMF ENB VREF VSS sg13_hv_nmos w=1u l=1u ng=1
+XP4 SUMF EN VREF VDD sg13_hv_pmos w=1u l=1u ng=1
 .ends clamp

@@ -6,7 +6,7 @@
 .include clamp.spice
 .include act.spice
 
-.subckt core VDD VSS VREF IBIAS VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VW0 VW1 VW2 VW3 VW4 VW5 VW6 VW7 EN ENB CLAMP CLAMPB SUMO SUM SN SNF SP SPF ACTP ACTN
+.subckt core VDD VSS VREF IBIAS VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VW0 VW1 VW2 VW3 VW4 VW5 VW6 VW7 EN ENB CLAMP CLAMPB HOLD HOLDB SUMO SUMF SUM SN SNF SP SPF ACTP ACTN
 
 * bias and replicas
 XB VDD VSS IBIAS EN ENB VREF NB PB VBN2 VBC IOA ITAIL VPRE VPREP bias
@@ -14,8 +14,8 @@ XR VDD VSS VREF SN SNF SP SPF NB PB EN ENB wref
 
 * synapses and summing node
 XA VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VW0 VW1 VW2 VW3 VW4 VW5 VW6 VW7 VREF SN SP SUMN VBN2 VBC NB EN ENB CLAMP CLAMPB VPRE VPREP VDD VSS synarray
-XS VDD VSS VREF SUMN SUMO SUM IOA EN ENB sumamp
-XK VDD VSS SUM SUMN VREF EN ENB CLAMP CLAMPB clamp
+XS VDD VSS VREF SUMN SUMO SUMF IOA EN ENB sumamp
+XK VDD VSS SUMF SUM SUMN VREF EN ENB CLAMP CLAMPB HOLD HOLDB clamp
 
 * neuron
 XT VDD VSS SUM VREF ACTP ACTN ITAIL act
@@ -31,4 +31,5 @@ XCP7 VBN2 VSS cparasitic c=100f
 XCP8 VBC VSS cparasitic c=100f
 XCP9 VPRE VSS cparasitic c=100f
 XCP10 VPREP VSS cparasitic c=100f
+XCP11 SUMF VSS cparasitic c=50f
 .ends core

@@ -15,7 +15,7 @@ XM11 DRN PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1        ; 1 uA into the replica d
 XM12 VDD DRN GSN VSS sg13_hv_nmos w=2u l=1u ng=1       ; follower lifts the replica drain above the shunt gate
 XM13 GSN NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1        ; 1 uA follower bias
 XM14 SNF GSN VSS VSS sg13_hv_nmos w=4u l=2u ng=1        ; shunt, carries replica plus all I1
-XC1 DRN VSS cap_cmim w=18u l=18u                       ; dominant pole, keeps crossover well below the SN pole
+XC1 DRN VSS cap_cmim w=24u l=24u                       ; dominant pole, keeps crossover well below the SN pole with the drawn array's bus load
 XM15 DRN ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1       ; park follower off
 XM16 GSN ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1       ; park shunt off
 XM17 SN EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1         ; SN to VDD so every converter is off
@@ -26,7 +26,7 @@ XM21 DRP NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1        ; 1 uA out of the replica
 XM22 VSS DRP GSP VDD sg13_hv_pmos w=4u l=1u ng=1       ; follower lowers the shunt gate below the replica drain
 XM23 GSP PB VDD VDD sg13_hv_pmos w=4u l=4u ng=1        ; 1 uA follower bias
 XM24 SPF GSP VDD VDD sg13_hv_pmos w=12u l=2u ng=1       ; shunt, carries replica plus all I2
-XC2 DRP VDD cap_cmim w=18u l=18u                       ; dominant pole, keeps crossover well below the SP pole
+XC2 DRP VDD cap_cmim w=24u l=24u                       ; dominant pole, keeps crossover well below the SP pole with the drawn array's bus load
 XM25 DRP EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1        ; park follower off
 XM26 GSP EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1        ; park shunt off
 XM27 SP ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1        ; SP to VSS so every converter is off

@@ -7,6 +7,8 @@ VEN en 0 {vdd}
 VENB enb 0 0
 VCL clamp 0 0
 VCLB clampb 0 {vdd}
+VHD hold 0 0
+VHDB holdb 0 {vdd}
 
 * all inputs and all weights through their own 1 kohm source resistance
 VX xin mid 0
@@ -44,7 +46,7 @@ XMM4 mlp mg2 mx1 vms sg13_hv_pmos w=80u l=1u ng=8
 XMM5 mx2 mg1 vms vms sg13_hv_pmos w=60u l=2u ng=6
 XMM6 msn mg2 mx2 vms sg13_hv_pmos w=80u l=1u ng=8
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb sum sum sn sn sp sp actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumf sumf sum sn sn sp sp actp actn core
 
 .control
 set wr_singlescale

@@ -7,6 +7,8 @@ VEN en 0 {vdd}
 VENB enb 0 0
 VCL clamp 0 0
 VCLB clampb 0 {vdd}
+VHD hold 0 0
+VHDB holdb 0 {vdd}
 
 * inputs at +100 mV, all weights from one source
 VX xin mid 0.1
@@ -29,10 +31,10 @@ RW6 win vw6 1k
 RW7 win vw7 1k
 
 * Tian probe, op-amp output driving Rf, clamp and activation
-VPS sumo sum dc 0 ac 0
+VPS sumo sumf dc 0 ac 0
 IPS 0 sumo dc 0 ac 0
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb sumo sum sn sn sp sp actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumo sumf sum sn sn sp sp actp actn core
 
 .control
 * weights at 0 V

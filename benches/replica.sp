@@ -7,6 +7,8 @@ VEN en 0 {vdd}
 VENB enb 0 0
 VCL clamp 0 0
 VCLB clampb 0 {vdd}
+VHD hold 0 0
+VHDB holdb 0 {vdd}
 
 * inputs at +100 mV, all weights from one source
 VX xin mid 0.1
@@ -34,7 +36,7 @@ IPN 0 snf dc 0 ac 0
 VPP spf sp dc 0 ac 0
 IPP 0 spf dc 0 ac 0
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb sum sum sn snf sp spf actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumf sumf sum sn snf sp spf actp actn core
 
 .control
 * weights at 0 V

@@ -8,7 +8,7 @@ PYTHON ?= python3
 SEQ_DIR := $(BUILD)/seq
 SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ_KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-SEQ_PORTS := PD CLK EN EN_N CLAMP CLAMP_N READY
+SEQ_PORTS := PD CLK EN EN_N CLAMP CLAMP_N HOLD HOLD_N READY
 
 .PHONY: seq seq-test
 

@@ -1,7 +1,8 @@
 // Wake-up sequencer for the column. While PD is high every register is cleared,
-// the analog enable is off and the clamp is closed. When PD falls, EN follows at
-// once, and a row of five flip-flops fills with ones on the following clock edges.
-// The first two synchronise the release, the third opens the clamp at edge 3 and
+// the analog enable is off, the summing node is clamped and the output is held at
+// VREF. When PD falls, EN follows at once, and a row of five flip-flops fills with
+// ones on the following clock edges. The first two synchronise the release, the
+// third opens the clamp at edge 3, the fourth lets go of the output at edge 4 and
 // the fifth raises READY at edge 5.
 module seq (
     input  logic PD,
@@ -10,6 +11,8 @@ module seq (
     output logic EN_N,
     output logic CLAMP,
     output logic CLAMP_N,
+    output logic HOLD,
+    output logic HOLD_N,
     output logic READY
 );
 
@@ -33,6 +36,8 @@ module seq (
     assign EN_N    = PD;
     assign CLAMP   = clamp;
     assign CLAMP_N = ~clamp;
+    assign HOLD    = ~settle[0];
+    assign HOLD_N  = settle[0];
     assign READY   = settle[1];
 
 endmodule
