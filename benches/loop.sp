@@ -53,6 +53,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "loop at w = 0: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -72,6 +74,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "loop at w = 0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -91,6 +95,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "loop at w = -0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 .endc

@@ -60,6 +60,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SN loop at w = 0: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -77,6 +79,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SP loop at w = 0: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -101,6 +105,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SN loop at w = 0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -118,6 +124,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SP loop at w = 0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -142,6 +150,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SN loop at w = -0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 
@@ -159,6 +169,8 @@ let tph = 180 / pi * cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase
+* margin read in (-180, 180], so a loop whose phase has wrapped past -360 reads negative
+let pm = pm - 360 * floor((pm + 180) / 360)
 echo "SP loop at w = -0.4: dc gain $&t0 dB, unity gain at $&ugf Hz"
 echo "pm_deg = $&pm"
 .endc
