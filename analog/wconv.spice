@@ -25,4 +25,11 @@ XM14 TAILB D9 VSS VSS sg13_hv_nmos w=6u l=2u ng=1 ; tail unit 4
 XM15 D1 CLAMPB VPREP VDD sg13_hv_pmos w=1u l=1u ng=1 ; minimum switch, L = 1 um for leakage
 XM16 D2 CLAMP VPRE VSS sg13_hv_nmos w=1u l=1u ng=1
 XM17 D9 CLAMP VPRE VSS sg13_hv_nmos w=1u l=1u ng=1
+
+* bleed on the tail-mirror gates
+* About 2 nA, 1/30 of a mirror unit at the standing current, on both branches alike, so the
+* zero-weight balance holds. It pulls the gate of a branch that a full-scale weight has cut off
+* to VSS instead of leaving it to sub-picoamp currents, where the operating point is ill defined.
+XM18 D2 VPRE VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1
+XM19 D9 VPRE VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1
 .ends wconv

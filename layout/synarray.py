@@ -331,7 +331,10 @@ def slice_items(i):
         Island("ntap", 4, 1, [], ["VDD"], gap=1.6),
     ])
 
-    return [Tap("ptap", "VSS"), pair_b, pair_a, Tap("ptap", "VSS"), tails, converter]
+    # mirror-gate bleeds, sharing their VSS strip
+    bleeds = Row("bleeds", [Island("n", 0.5, 5, ["VPRE", "VPRE"], [d2, "VSS", d9])])
+
+    return [Tap("ptap", "VSS"), pair_b, pair_a, Tap("ptap", "VSS"), tails, bleeds, Tap("ptap", "VSS"), converter]
 
 
 # summer, NMOS stack and PMOS stack side by side
