@@ -16,8 +16,8 @@ First fix
 
 Fix
   Every node that is left floating in power-down now has its own parking switch, and rshunt is gone
-  from the simulator options. The array parks its buses, mirror nodes and converter gates itself. The
-  blocks around it park the nodes below. Each amplifier tail goes to the rail that cuts its pair off,
+  from the simulator options. The array parks its own nodes, and bias parks the array's two
+  precharge levels (VPRE at VSS, VPREP at VDD). The blocks around the array park the nodes below. Each amplifier tail goes to the rail that cuts its pair off,
   because the other rail would turn the pair on with tens of uA.
 
   ============  ==========================  =======  ===================================

@@ -19,6 +19,8 @@ Cause
   node E does not cause it.
 
 Status
-  Open. The array is frozen for layout, so the fix belongs to its next revision. The standing
-  current at zero weight (62 nA a converter) no longer keeps the I1 branch awake at small
-  negative weights once D2 is parked at VSS.
+  Fixed in the array. Its converter mirror gates are now precharged from bias (VPRE, VPREP) to
+  their standing level while the clamp is closed, in place of parking at the rails. The same
+  wakeup run then gives 0.34 % at ss_cold in its worst wake-up. Every wake-up now settles to
+  at most 0.3 to 0.6 % at READY at the three corners, against 0.01 to 0.1 % before. That leaves
+  less than half of the 1 % limit as margin (figures in crossings-column.rst).
