@@ -2,14 +2,16 @@
 .include ../analog/column.spice
 .include common.inc
 
-* logic rail, clock and power-down through 100 ohm with 2 ns edges
+* logic rail, clock and power-down through 100 ohm with 2 ns edges, 1 pF of pad on each input
 VDDL vddl 0 {vdd_logic}
 VCLK clks 0 pulse(0 {vdd_logic} 0 2n 2n 498n 1u)
 RCLK clks clk 100
+CCLK clk 0 1p
 * PD falls 15 ns before a rising edge (earliest READY), 15 ns after one (latest), at a quarter, half
 * and three quarters of the period and 100 ns before an edge, low for 16 us and high for 4 us between
 VPD pds 0 pwl(0 {vdd_logic} 4.985u {vdd_logic} 4.987u 0 20.985u 0 20.987u {vdd_logic} 25.985u {vdd_logic} 25.987u 0 41.985u 0 41.987u {vdd_logic} 47.015u {vdd_logic} 47.017u 0 63.015u 0 63.017u {vdd_logic} 68.25u {vdd_logic} 68.252u 0 84.25u 0 84.252u {vdd_logic} 89.5u {vdd_logic} 89.502u 0 105.5u 0 105.502u {vdd_logic} 110.75u {vdd_logic} 110.752u 0 126.75u 0 126.752u {vdd_logic} 131.9u {vdd_logic} 131.902u 0 147.9u 0 147.902u {vdd_logic})
 RPD pds pd 100
+CPD pd 0 1p
 CRDY ready 0 20f
 
 * weights +FS, -FS, -FS, +FS, -FS, +FS, -FS with every input at +100 mV, changed during sleep

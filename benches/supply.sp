@@ -2,13 +2,15 @@
 .include ../analog/column.spice
 .include common.inc
 
-* logic rail, clock and power-down through 100 ohm with 2 ns edges
+* logic rail, clock and power-down through 100 ohm with 2 ns edges, 1 pF of pad on each input
 VDDL vddl 0 {vdd_logic}
 * the clock starts at 8 us, so the first window holds leakage alone
 VCLK clks 0 pulse(0 {vdd_logic} 8u 2n 2n 498n 1u)
 RCLK clks clk 100
+CCLK clk 0 1p
 VPD pds 0 pwl(0 {vdd_logic} 10.25u {vdd_logic} 10.252u 0)
 RPD pds pd 100
+CPD pd 0 1p
 CRDY ready 0 20f
 
 * full-scale inputs, weights +400 mV until 22 us, then -400 mV

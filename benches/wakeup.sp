@@ -2,13 +2,15 @@
 .include ../analog/column.spice
 .include common.inc
 
-* logic rail, clock and power-down through 100 ohm with 2 ns edges
+* logic rail, clock and power-down through 100 ohm with 2 ns edges, 1 pF of pad on each input
 VDDL vddl 0 {vdd_logic}
 VCLK clks 0 pulse(0 {vdd_logic} 0 2n 2n 498n 1u)
 RCLK clks clk 100
+CCLK clk 0 1p
 * PD falls a quarter period after an edge, except in the second wake-up, 20 ns before one
 VPD pds 0 pwl(0 {vdd_logic} 5.25u {vdd_logic} 5.252u 0 21.25u 0 21.252u {vdd_logic} 31.98u {vdd_logic} 31.982u 0 47.980u 0 47.982u {vdd_logic} 58.25u {vdd_logic} 58.252u 0 74.25u 0 74.252u {vdd_logic} 84.25u {vdd_logic} 84.252u 0 100.25u 0 100.252u {vdd_logic} 110.25u {vdd_logic} 110.252u 0 126.25u 0 126.252u {vdd_logic})
 RPD pds pd 100
+CPD pd 0 1p
 CRDY ready 0 20f
 
 * weights +FS, -FS, zero, +50 mV and -50 mV with every input at +100 mV
