@@ -8,9 +8,7 @@ VDD vdd 0 {vdd}
 VSYS vsys 0 {vdd}
 RREF1 vsys vref 2k
 RREF2 vref 0 2k
-* decoupling capacitor with its series resistance
-* A bare 2 nF on vref stopped long runs at clock edges with "timestep too small", so the 1 ohm of
-* the part and its trace is kept (doc/notes/reference-timestep.rst).
+* decoupling capacitor with the series resistance of the part and its trace
 CREF vrefc 0 2n
 RESR vref vrefc 1
 

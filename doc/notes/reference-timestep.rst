@@ -1,31 +1,37 @@
-Timestep failures on VREF at clock edges
-========================================
+Timestep failures at logic edges
+================================
 
-The wakeup bench at ss, 2.7 V, 85 C and the mac bench at ss, 3.6 V, -20 C stopped with "timestep
-too small, trouble with node vref" at a 2 ns clock edge. After the power-down parking switches went
-in and rshunt came out of the options, both runs went through, but the phases bench at ff_hot
-stopped in the same way at 91.0009 us, in the middle of the second rising clock edge after PD fell:
+Long column runs sometimes stopped with "timestep too small", the step collapsing to 1.25e-20 s.
+The first cut failed this way in the wakeup bench at ss, 2.7 V, 85 C and in the mac bench at ss,
+3.6 V, -20 C. After the parking switches went in, the failure moved to other runs, always in the
+middle of a 2 ns logic edge:
 
-    doAnalyses: TRAN:  Timestep too small; time = 9.10009e-05, timestep = 1.25e-20: trouble with node "vref"
+==========================  ===========  ================  =============
+Run                         Time, us     Edge              Node named
+==========================  ===========  ================  =============
+phases, ff_hot              91.0009      CLK rising        vref
+supply, ss_cold at 85 C     29.0009      CLK rising        vref
+wakeup, ff_cold_high        58.2506      PD falling        vref
+==========================  ===========  ================  =============
 
-Nothing on the 3.3 V side switches at that edge, since the sequencer only moves its two
-synchroniser flip-flops, and a short deck that starts with the same wake-up at the same phase
-runs through. The failure depends on the step history of a long run, not on a circuit event.
+What we found
+  We reproduced the last two from copies of their run folders (about 1 and 2.5 minutes each) and
+  changed one thing at a time. The node that ngspice names is not the cause. With the 2 nF on vref
+  and the 200 fF on the bench's bias mirror cut to 1 fF, the wakeup run still failed at the same
+  instant on vref. Moving the divider behind the capacitor's series resistance made it fail at the
+  same instant on pbg, and a 10 ohm series resistance made it fail at an earlier clock edge. These
+  are top-level bench nodes, which ngspice checks first. The step collapses at the moment a logic
+  input crosses the threshold of the sequencer's cells, and it never recovers as the step shrinks.
+  We have not found the device or node that stops the Newton iteration there. The stack node in
+  one of the flip-flops (the one ngspice reports as singular in the operating point) is a suspect.
 
-Cause
-  We did not trace the solver step by step, and the explanation below fits what we saw. The
-  harness put an ideal 2 nF straight on vref. At a clock edge ngspice cuts its step to a few
-  picoseconds to follow the logic cells, and the capacitor's companion conductance C/h grows to
-  thousands of siemens, against microsiemens for everything else on the node. The Newton step on
-  vref then fails its tolerance, the step is cut again, which makes the imbalance worse, until the
-  step underflows. Neither a clamp charge nor the divider is at fault; the charge injected at
-  the clamp edges moves vref by well under 1 mV.
+What we changed
+  Each logic input of the benches now carries 1 pF of pad capacitance behind its 100 ohm (CCLK,
+  CPD), which a real pad and its ESD structure have. Both reproduced runs then went through. So did
+  the trapezoidal method, which we did not adopt, because it only hides the problem for the
+  method that sign-off uses. The decoupling capacitor of vref also has 1 ohm in series (RESR in
+  benches/common.inc), which alone did not cure the failure. No maximum time step is set.
 
-Fix
-  The decoupling capacitor in benches/common.inc now has 1 ohm in series (RESR), about what a
-  2 nF ceramic part and its trace have. Above a few hundred megahertz vref then looks resistive,
-  so the step can shrink without the matrix becoming stiff. No maximum time step was set. The same
-  phases run at ff_hot, copied from its run folder with only the series resistor added, went past
-  91 us and finished (scratch copy of the signoff run). A wake-up current of 100 uA into vref
-  gives 0.1 mV across the resistor for a few nanoseconds only, so the vref_shift row still sees the
-  charge on the capacitor. Its figures after the change are in crossings-column.rst.
+  Because the failure depends on the exact step sequence, two passing runs are weak evidence. The
+  full set of column runs in crossings-column.rst is the check, and any run that still stops is
+  listed there.
