@@ -2,7 +2,7 @@
 
 CONFIG := signoff/biaxon.toml
 CONFIGS := signoff/biaxon.toml signoff/synarray.toml
-BENCHES := linearity summation mac wakeup supply loop replica
+BENCHES := linearity summation mac wakeup phases supply activation loop replica
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_high ff_cold_high ss_cold_bcs ff_hot_wcs sf_cold fs_hot
 
 space := $(subst ,, )

@@ -101,3 +101,71 @@ Second review
      - serious
      - PD must be held high until both rails are valid (port table of the README); the first wake-up starts when it falls.
      - port rule; no power-up bench yet
+
+Review of the first transistor cut
+----------------------------------
+
+The landed column was read again as at a design review, and every bench was run at the crossings of
+process, supply, temperature and passives. The second part of the table covers the plan of the
+layout, wake-up and logic work. Runs named "sign-off" are `signoff run signoff/biaxon.toml` (figures
+in the README); crossings are `make crossings` (doc/notes/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - PD falling late in a clock period. READY comes 4.0 periods after PD, and the clamp is open for only 2.0 periods, but settling was judged at two phases only.
+     - serious for coverage
+     - READY stays on the fifth rising edge. Settling is judged at seven PD phases, within 20 ns before and after an edge among them.
+     - phases bench (phase_settled, a row of the project's own), sign-off
+   * - D2
+     - Power-down at ss_cold. Buses, tails, mirror gates and the op-amp tail were held by leakage only, and the operating point needed rshunt.
+     - serious
+     - Every such node is parked through a switch (doc/notes/power-down-operating-point.rst), with the op-amp tail to VSS and the activation tail to VDD. rshunt is gone from the options. A branch cut off by a full-scale weight gets a 2 nA gate bleed, so enabled operating points converge too.
+     - supply and wakeup at every corner from the parked state, sign-off
+   * - D3
+     - ss_cold, x = +100 mV, w = -400 mV. The summer mirror had -10 mV of headroom, and its cascode -12 mV at ff_hot.
+     - serious
+     - 20 uA standing current on each bus, wider cascodes, VBC from a diode and an rppd drop (doc/notes/mirror-headroom.rst).
+     - linearity (mirror_headroom, a row of the project's own), sign-off and crossings
+   * - D4
+     - SUM below VREF at ss_cold. The activation tail left saturation and the negative swing was 4% short.
+     - minor
+     - Longer activation tail device (doc/notes/activation-tail.rst).
+     - activation bench (activation_asymmetry, activation_tail_margin), sign-off
+   * - D5
+     - Every wake-up. SUM jumped about 1 V above VREF within 0.1 us of PD falling.
+     - minor
+     - SUM is held at VREF behind a series gate until edge 4, while the op-amp starts and settles on its own node (doc/notes/output-hold.rst).
+     - wakeup (sum_excursion, a row of the project's own), sign-off
+   * - D6
+     - ss, 2.7 V, 85 C wakeup and ss, 3.6 V, -20 C mac stopped with "timestep too small" on VREF at a clock edge.
+     - serious for verification
+     - 1 ohm in series with the bench's 2 nF reference capacitor (doc/notes/reference-timestep.rst). No time step limit.
+     - wakeup and mac at the crossings
+   * - D7
+     - ss_cold and sf_cold, all weights at -400 mV. The gains of the two weight signs follow two different betas.
+     - serious
+     - PMOS converter width centred over the corners, after two other attempts (doc/notes/sign-gain.rst). Within 3% at the three corners, not at sf_cold and fs_hot, which stay listed in signoff/pending.
+     - mac with an all-negative vector, linearity (sign_gain), sign-off and crossings
+   * - A1
+     - A both-edge sequencer gives 4.5 to 5.0 periods only at exactly 50% duty.
+     - serious
+     - Not adopted. READY stays on the fifth rising edge, and settling is judged at every phase (D1).
+     - phases bench, sign-off
+   * - A2
+     - Power-down at tt, 85 C. An op-amp tail parked at VDD turns its PMOS pair on.
+     - serious
+     - The op-amp tail is parked at VSS and the activation tail at VDD.
+     - supply (pd_current at 85 C), sign-off
+   * - A3
+     - ss_cold, w = +400 mV, x = -100 mV. 38 uA into LP and the activation tail falling out of saturation.
+     - serious
+     - As D3 and D4.
+     - linearity (mirror_headroom) and activation bench, sign-off

@@ -20,7 +20,7 @@ Attempt 1: both branches conducting over the whole weight range
   At ss_cold the PMOS converter source SP sits at 2.333 V with V0 near 0.06 V (operating point of the
   linearity deck at w = 0), 0.37 V below VDD, and a V0 of 0.45 V would put SP at about 2.78 V,
   above the supply. The NMOS side would need SN at about 0.05 V. A middle course (V0 near 0.3 V)
-  leaves a region of doubled slope for |w| < V0, which the standing-current sweep had already shown
+  leaves a region of doubled slope for weights smaller than V0, which the standing-current sweep had already shown
   costs linearity. Not pursued.
 
 Attempt 2: the NWell bias of the PMOS converters as a gain knob

@@ -24,34 +24,40 @@ VREF by the replica followers in wref, so nothing depends on VT. The standing cu
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, in ngspice. Nothing here is from an
-extracted layout or from the model, neither of which exists yet. The figures at tt, the phase margins
-and the mac, wakeup and linearity figures at every corner are those of one `make test` run
-(`signoff run signoff/biaxon.toml`, report in build/signoff/biaxon/report.json) on a clean clone of
-this tree. The mismatch figures at ss_cold and ff_hot come from
-`signoff sim signoff/biaxon.toml linearity --corner CORNER`, since `signoff run` draws the mismatch
-samples on typical process only.
+The synapse array (synarray) is drawn, and every bench of the column simulates its extracted netlist
+(capacitance only); the other blocks are schematics with estimated wire loads. The figures below are
+from one `signoff run signoff/biaxon.toml` on commit 5de4e8a, with the output hold of commit 9bbfe10
+and before the pad capacitance on the benches' CLK and PD inputs. The mismatch samples run at 2.7 V
+and -20 C on typical process. The crossings are in doc/notes/crossings.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Multiplication error, 9 x 9 grid | 8 % FS (stretch 4) | 1.96 | 2.34 | 1.85 | linearity |
-| Mismatch, 30 samples at 2.7 V and -20 C | 29 of 30 within 10 % FS | 30 of 30 (worst 7.2 %) | 30 of 30 (worst 7.1 %) | 30 of 30 (worst 6.9 %) | linearity |
-| Eight synapses against eight times one | 3 % | 0.19 | | | summation |
-| Whole column, mixed vectors against the ideal | 8 % FS | 0.76 | 1.51 | 0.26 | mac |
+| Multiplication error, 9 x 9 grid | 8 % FS (stretch 4) | 2.22 | 2.34 | 2.48 | linearity |
+| Mismatch, 30 samples at 2.7 V and -20 C | 29 of 30 within 10 % FS | 30 of 30 | | | linearity |
+| Eight synapses against eight times one | 3 % | 0.16 | | | summation |
+| Whole column, mixed and one-sign vectors against the ideal | 8 % FS | 0.56 | 4.49 | 3.32 | mac |
 | READY after PD, in clock periods | 4.5 to 5.5 | 4.75 | 4.75 | 4.75 | wakeup |
-| Output settling at READY | 1 % | 0.14 | 0.15 | 0.15 | wakeup |
-| VREF pull while waking, 1 kohm and 2 nF reference | 1 mV | 0.77 | 0.72 | 0.79 | wakeup |
-| Active 3.3 V current, worst weight sign | 400 uA (stretch 150) | 139.9 | | | supply |
-| Power-down current at 85 C | 200 nA | 1.46 | | | supply |
-| Logic-rail leakage at 85 C, clock stopped | reported | 20.2 nA | | | supply |
-| Summing amplifier phase margin | 55 deg | 83.6 | 85.9 | 80.9 | loop |
-| Replica follower phase margin | 55 deg | 62.6 | 63.7 | 61.6 | replica |
+| Output settling at READY | 1 % | 0.30 | 0.22 | 0.46 | wakeup |
+| Output settling at READY, seven PD phases | 1 % | 0.29 | 0.22 | 0.44 | phases |
+| VREF pull while waking, 1 kohm and 2 nF reference | 1 mV | 0.79 | 0.75 | 0.82 | wakeup |
+| SUM outside its band before READY | 25 mV | 26.1 | 14.8 | 42.6 | wakeup |
+| Active 3.3 V current, worst weight sign | 400 uA (stretch 150) | 180.5 | | | supply |
+| Power-down current at 85 C | 200 nA | 0.43 | | | supply |
+| Logic-rail leakage at 85 C, clock stopped | reported | 20.3 nA | | | supply |
+| Summing amplifier phase margin | 55 deg | 81.7 | 84.0 | 78.9 | loop |
+| Replica follower phase margin | 55 deg | 66.8 | 68.1 | 65.7 | replica |
+| Sign gain ratio, negative over positive weights | 0.97 to 1.03 | 0.994 | 1.026 | 0.976 | linearity |
+| Summer mirror headroom | 100 mV | 131 | 139 | 120 | linearity |
+| Activation swing asymmetry | 2 % | 0.62 | 1.18 | 0.48 | activation |
+| Activation tail headroom | 0 mV | 367 | 89 | 530 | activation |
 
-The mismatch samples run at 2.7 V and -20 C. Full scale (the mean of |SUM - VREF|
-at the four grid corners) is 0.48 V at tt, 0.52 V at ss_cold and 0.41 V at ff_hot. The power-down
-current includes about 1 nA that the simulator option rshunt adds (doc/notes/power-down-operating-point.rst).
-With the clock running in power-down the logic rail draws about 170 nA at 85 C, mostly the clock buffer.
-The rows that are not met, or whose part is not built, are listed in signoff/pending.
+The drawn array measures 318.3 x 65.7 um (20,924 um2) and passes signoff's DRC and LVS and the
+project's LU.b and wide-metal spacing check (`signoff run signoff/synarray.toml`, SIGNOFF PASS). Its
+9 x 9 error through the summing amplifier is 1.97 % FS at tt, 2.12 at ss_cold and 2.21 at ff_hot in
+the first SIGNOFF PASS run of that configuration. The active current includes the summer's 40 uA of
+standing bus current (doc/notes/mirror-headroom.rst). The excursion figures in the table are from before the
+smaller hold gates and the hold capacitor of doc/notes/output-hold.rst. The rows that are not met, or whose part is not
+built, are all in signoff/pending. The whole CI run takes about 20 minutes on 8 cores.
 
 ## Ports
 
@@ -72,10 +78,22 @@ The rows that are not met, or whose part is not built, are listed in signoff/pen
 ## Wake-up
 
 PD high clears the sequencer asynchronously. EN falls, so bias opens IBIAS and parks its rails, wref
-switches the replica gates off and pulls SN and SP to the rails, and both clamp gates close. When PD
-falls, EN rises at once through its level shifter and the SUM to VREF gate opens. The op-amp then holds
-SUMN at VREF as a follower, with Rf shorted by the second clamp gate. Two flip-flops synchronise PD,
-the clamp opens at the third rising edge and READY rises at the fifth.
+switches the replica gates off and pulls SN and SP to the rails, every floating node of the array, the
+op-amp and the activation is parked, and SUM, the op-amp's node SUMF and SUMN sit at VREF. READY
+is low.
+
+| Event | Time from PD falling |
+|---|---|
+| EN rises through its level shifter, the op-amp starts as a follower at VREF on its own node SUMF, the converter mirror gates are held at their standing level | immediately |
+| Two flip-flops synchronise PD | edges 1 and 2 |
+| Rf short and SUM to VREF gate open, mirror gates released | edge 3 |
+| SUMF is connected to SUM | edge 4 |
+| READY rises | edge 5 |
+
+READY comes 4.0 to 5.0 periods after PD, depending on PD's phase in the clock period. The locked row
+times it with PD a quarter period after an edge (4.75 periods), and the phases bench judges settling
+at seven phases. SUM floats at VREF for the period between edges 3 and 4, so neither the op-amp's
+start-up nor the release of the summing node reaches it (doc/notes/output-hold.rst).
 
 ## Files
 
@@ -84,9 +102,10 @@ the clamp opens at the third rising edge and READY rises at the fifth.
 | analog/ | One SPICE subcircuit a block; core.spice and column.spice are the parents |
 | rtl/ | seq.sv, the synthesis script and its make fragment |
 | benches/ | ngspice decks of every row |
+| layout/ | The KLayout script of the array, its picture script and the LU.b and wide-metal spacing check |
 | tools/ | The grid fit, the settling measurement and the netlist writer of the sequencer |
 | tests/ | pytest tests of the tools, cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | The locked limits, the project's configuration and the pending list |
+| signoff/ | The locked limits, the configurations of the column (biaxon) and the drawn array (synarray) and the pending list |
 | doc/ | Design review and design notes |
 
 ## Use
@@ -94,14 +113,20 @@ the clamp opens at the third rising edge and READY rises at the fifth.
 The project needs `signoff`, the machine's sign-off command, as a tool: it runs every bench at every
 corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list. The project also needs ngspice
-with the IHP kit under PDK_ROOT, Yosys with read_slang, and Python 3 with numpy and pytest.
+with the IHP kit under PDK_ROOT, Yosys with read_slang, KLayout with the kit's PCells, and Python 3
+with numpy, pytest and the klayout module.
 
 Run the whole column at the typical corner and print its figures:
 
     make typical
 
-Run the tests and the sign-off:
+Run the tests and the sign-off of both configurations:
 
     make test
 
-The generated sequencer netlist goes to build/seq/seq.spice and is not committed.
+The flow steps of the array have their own targets: `make layout` (build/gds/synarray.gds),
+`make drc`, `make lvs`, `make pex` and `make rules`. `make crossings` runs every bench at the eight
+crossings of benches/crossings.toml, outside CI.
+
+The generated sequencer netlist goes to build/seq/seq.spice and the GDS to build/gds/; neither is
+committed. doc/synarray_layout.png is generated by layout/png.py.
