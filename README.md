@@ -26,8 +26,8 @@ VREF by the replica followers in wref, so nothing depends on VT. The standing cu
 
 The synapse array (synarray) is drawn, and every bench of the column simulates its extracted netlist
 (capacitance only); the other blocks are schematics with estimated wire loads. The figures below are
-from one `signoff run signoff/biaxon.toml` on commit 5de4e8a, with the output hold of commit 9bbfe10
-and before the pad capacitance on the benches' CLK and PD inputs. The mismatch samples run at 2.7 V
+from the `.ci/run` of commit 72c9be6 on a clean clone (`signoff run` of both configurations, reports in
+build/signoff/biaxon and build/signoff/synarray). The mismatch samples run at 2.7 V
 and -20 C on typical process. The crossings are in doc/notes/crossings.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -38,13 +38,13 @@ and -20 C on typical process. The crossings are in doc/notes/crossings.rst.
 | Whole column, mixed and one-sign vectors against the ideal | 8 % FS | 0.56 | 4.49 | 3.32 | mac |
 | READY after PD, in clock periods | 4.5 to 5.5 | 4.75 | 4.75 | 4.75 | wakeup |
 | Output settling at READY | 1 % | 0.30 | 0.22 | 0.46 | wakeup |
-| Output settling at READY, seven PD phases | 1 % | 0.29 | 0.22 | 0.44 | phases |
+| Output settling at READY, seven PD phases | 1 % | 0.30 | 0.22 | 0.44 | phases |
 | VREF pull while waking, 1 kohm and 2 nF reference | 1 mV | 0.79 | 0.75 | 0.82 | wakeup |
-| SUM outside its band before READY | 25 mV | 26.1 | 14.8 | 42.6 | wakeup |
+| SUM outside its band before READY | 25 mV | 4.8 | 3.8 | 6.2 | wakeup |
 | Active 3.3 V current, worst weight sign | 400 uA (stretch 150) | 180.5 | | | supply |
 | Power-down current at 85 C | 200 nA | 0.43 | | | supply |
 | Logic-rail leakage at 85 C, clock stopped | reported | 20.3 nA | | | supply |
-| Summing amplifier phase margin | 55 deg | 81.7 | 84.0 | 78.9 | loop |
+| Summing amplifier phase margin | 55 deg | 81.1 | 83.4 | 78.4 | loop |
 | Replica follower phase margin | 55 deg | 66.8 | 68.1 | 65.7 | replica |
 | Sign gain ratio, negative over positive weights | 0.97 to 1.03 | 0.994 | 1.026 | 0.976 | linearity |
 | Summer mirror headroom | 100 mV | 131 | 139 | 120 | linearity |
@@ -53,11 +53,9 @@ and -20 C on typical process. The crossings are in doc/notes/crossings.rst.
 
 The drawn array measures 318.3 x 65.7 um (20,924 um2) and passes signoff's DRC and LVS and the
 project's LU.b and wide-metal spacing check (`signoff run signoff/synarray.toml`, SIGNOFF PASS). Its
-9 x 9 error through the summing amplifier is 1.97 % FS at tt, 2.12 at ss_cold and 2.21 at ff_hot in
-the first SIGNOFF PASS run of that configuration. The active current includes the summer's 40 uA of
-standing bus current (doc/notes/mirror-headroom.rst). The excursion figures in the table are from before the
-smaller hold gates and the hold capacitor of doc/notes/output-hold.rst. The rows that are not met, or whose part is not
-built, are all in signoff/pending. The whole CI run takes about 20 minutes on 8 cores.
+9 x 9 error through the summing amplifier is 2.22 % FS at tt, 2.34 at ss_cold and 2.48 at ff_hot. The active current includes the summer's 40 uA of
+standing bus current (doc/notes/mirror-headroom.rst). The rows that are not met, or whose part is not
+built, are all in signoff/pending. The whole CI run took 13 minutes on 8 cores.
 
 ## Ports
 
