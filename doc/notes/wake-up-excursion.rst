@@ -32,7 +32,21 @@ What we tried
   VREF and moved it by 2 mV, twice the vref_shift limit.
 
 Status
-  Not fixed. A fix must hand the Miller capacitor its charge (about 1 pC) before the driver is
-  needed, without taking it from VREF. A precharge of D1 to the driver's threshold, or Miller
-  compensation through a cascode in the first stage so that D1 does not couple straight into the
-  output, are the candidates. Either changes the loop and must keep the phase margin rows.
+  The output is now held at VREF behind a series gate until edge 4, with Rf fed from the op-amp
+  side of that gate (commit 9bbfe10). The op-amp's start-up no longer
+  reaches SUM, and the excursion fell from about 1 V to the figures below (crossings-column.rst).
+
+  ========  ==============  ===================================================
+  Corner    Excursion, mV   Where
+  ========  ==============  ===================================================
+  tt        26.2            zero-weight wake-up, the dip at edge 3
+  ss_cold   14.8            full-scale wake-up
+  ff_hot    42.6            zero-weight wake-up, ringing when the hold closes
+  ========  ==============  ===================================================
+
+  Two parts remain, both visible in the ff_hot run. At edge 3 the VREF gate opens and its charge
+  pulls the floating SUM down by 19 mV (tt) to 23 mV (ff_hot), where it stays until edge 4. At
+  edge 4 the series gate closes while the level shifter's outputs are both high for about 10 ns,
+  and SUM rings by +41 and -43 mV for about 30 ns before it settles. The row is missed at tt and
+  ff_hot. Charge compensation of the VREF gate and a hold gate that closes on one clean edge are
+  the next steps.
