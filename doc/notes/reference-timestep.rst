@@ -27,11 +27,15 @@ What we found
 
 What we changed
   Each logic input of the benches now carries 1 pF of pad capacitance behind its 100 ohm (CCLK,
-  CPD), which a real pad and its ESD structure have. Both reproduced runs then went through. So did
-  the trapezoidal method, which we did not adopt, because it only hides the problem for the
-  method that sign-off uses. The decoupling capacitor of vref also has 1 ohm in series (RESR in
-  benches/common.inc), which alone did not cure the failure. No maximum time step is set.
+  CPD), which a real pad and its ESD structure have, and the decoupling capacitor of vref has 1 ohm
+  in series (RESR in benches/common.inc). Both reproduced runs then went through, and so did the
+  trapezoidal method, which we did not adopt, because it would only hide the problem. No maximum
+  time step is set.
 
-  Because the failure depends on the exact step sequence, two passing runs are weak evidence. The
-  full set of column runs in crossings-column.rst is the check, and any run that still stops is
-  listed there.
+Status
+  Not solved. With those changes, 42 of the 44 column transients of crossings-column.rst ran, but
+  the phases bench stopped at sf_cold (69.001 us, CLK rising, vref named) and at fs_hot
+  (70.5011 us, CLK falling, vref named). The pad and series capacitances are realistic and stay,
+  but they are not the cure. The next step is to find the node that stops the Newton iteration,
+  by giving the sequencer cells' internal nodes their extracted wire capacitance in a copy of a
+  failing run.

@@ -50,3 +50,8 @@ Status
   and SUM rings by +41 and -43 mV for about 30 ns before it settles. The row is missed at tt and
   ff_hot. Charge compensation of the VREF gate and a hold gate that closes on one clean edge are
   the next steps.
+
+  Both parts were then reduced (commit 72c9be6): the VREF gate went to minimum size, the series
+  gate to 0.5u/2u and 1u/2u, and a 200 fF MIM capacitor holds SUM (doc/notes/output-hold.rst). The
+  CI run of that commit gives 4.8 mV at tt, 3.8 mV at ss_cold and 6.2 mV at ff_hot, and the row is
+  met at the three corners. The table above is from before that change.
