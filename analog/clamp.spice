@@ -12,7 +12,6 @@ XP1 SUM CLAMPB VREF VDD sg13_hv_pmos w=1u l=0.5u ng=1
 * period after the VREF gate, so the level shifters' 10 ns overlap can't join SUMF to VREF. Long and
 * narrow, about 20 kohm, so SUM's load charges in tens of ns and barely kicks the loop, with
 * little gate area to inject charge.
-
 XN3 SUMF HOLDB SUM VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XP3 SUMF HOLD SUM VDD sg13_hv_pmos w=1u l=2u ng=1
 
@@ -25,6 +24,6 @@ XP2 SUMN CLAMPB SUMF VDD sg13_hv_pmos w=20u l=0.5u ng=1
 * loop node to VREF in power-down, while the op-amp output floats
 XN4 SUMF ENB VREF VSS sg13_hv_nmos w=1u l=1u ng=1
 XP4 SUMF EN VREF VDD sg13_hv_pmos w=1u l=1u ng=1
-* hold capacitor on SUM, so the gate charge of the four switches moves it by a few mV only
+* 200 fF hold capacitor on SUM, so the gate charge of the four switches moves it by a few mV only
 XCH SUM VSS cap_cmim w=11.5u l=11.5u
 .ends clamp
