@@ -10,6 +10,10 @@ comma := ,
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include tb/Makefile.inc
+include flow/Makefile.inc
+include model/Makefile.inc
+include doc/Makefile.inc
 
 .PHONY: all build unit signoff test typical crossings clean
 

@@ -50,6 +50,7 @@ let t = -1 / (1 - 1 / (2 * (ac1.i(vps) * ac2.v(sumo) - ac1.v(sumo) * ac2.i(vps))
 let tdb = db(t)
 let t0 = tdb[0]
 let tph = 180 / pi * cph(t)
+wrdata loop.txt tdb tph
 meas ac ugf when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm = 180 + phase

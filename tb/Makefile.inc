@@ -1,0 +1,6 @@
+# Sequencer testbench (Icarus)
+
+.PHONY: seqbench
+
+seqbench:
+	sh tb/seqbench.sh
