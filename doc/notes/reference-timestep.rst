@@ -33,9 +33,31 @@ What we changed
   time step is set.
 
 Status
-  Not solved. With those changes, 42 of the 44 column transients of crossings-column.rst ran, but
-  the phases bench stopped at sf_cold (69.001 us, CLK rising, vref named) and at fs_hot
-  (70.5011 us, CLK falling, vref named). The pad and series capacitances are realistic and stay,
-  but they are not the cure. The next step is to find the node that stops the Newton iteration,
-  by giving the sequencer cells' internal nodes their extracted wire capacitance in a copy of a
-  failing run.
+  With those changes, 42 of the 44 column transients of crossings-column.rst ran, but the phases
+  bench stopped at sf_cold (69.001 us, CLK rising, vref named) and at fs_hot (70.5011 us, CLK
+  falling, vref named). After the output hold, precharge and bleeds went in, the phases bench was run
+  again at those two crossings (`signoff sim benches/crossings.toml phases --corner sf_cold,fs_hot
+  --samples 0`, commit e63d962). fs_hot now runs through (settle_error_pct 0.41 to 0.47), and sf_cold
+  stops at 70.0011 us, 1.1 ns into the second rising clock edge of the fourth wake-up.
+
+Cause found at sf_cold
+  We traced that run in copies of its folder, with a small LD_PRELOAD hook around the OSDI models'
+  evaluation that logs each step attempt, Newton iteration and device terminal voltage. ngspice had
+  grown the step to about 0.45 ns on the linear clock ramp, and that one step covers the switching
+  of the whole clock tree and the capture in the first synchroniser flip-flop. The second
+  flip-flop then sees its D input change within the same step in which its clock closes the master
+  latch, where the latch equations have two solutions. Newton wanders between them, the stack nodes
+  of two sg13g2_dfrbpq_1 cells leave the rails (10 to 13 V, and -4 to -8 V), and since the PSP
+  models under OSDI do no voltage limiting between iterations, the iterate reaches 1e3 to 1e4 V by
+  iteration 65 and NaN after it. Every retry with a smaller step starts from that NaN, so no step can
+  converge. vref is named only because it is the first node that no source fixes (with ngdebug,
+  ngspice reports "node vref is nan"). The sequencer netlist matches the kit's cells and pin order.
+
+  At earlier edges of the same run, ten attempts went above 10 V in flip-flop stack nodes and
+  recovered. 1 fF on every internal node of the flip-flops let the run finish, as did 1 fF on the
+  wired nodes alone or on the stack nodes alone, but each still had attempts of 236 to 414 V, and
+  1 fF on the level shifters' internal nodes moved the stop to 111.001 us. So such capacitances only
+  change which attempt is lucky, and we did not adopt any of them. Only solver measures reach the
+  mechanism (a maximum step across logic edges, the trapezoidal method, or a simulator that restarts
+  a failed step from its last good solution). We set none of them, because they would hide the same
+  divergence in the runs that sign off. The case stays listed in signoff/pending.
