@@ -172,7 +172,7 @@ in the README); crossings are `make crossings` (doc/notes/crossings.rst).
    * - A4
      - A model with one betap a pair, fitted at three tails, misses the transistors' grid residuals by about 6% FS, because the tails run from 0.25 to 5 uA across weak and strong inversion.
      - serious
-     - betap is fitted at 24 tail levels from 10 nA to 10 uA (10 or 11 of them between the standing and the full-scale tail) and interpolated in log(I). The converter is fitted on its square root with the standing current weighted, and its law has a weak-inversion knee (doc/notes/model-converter-knee.rst).
+     - betap is fitted at 24 tail levels from 10 nA to 10 uA (10 of them between the standing and the full-scale tail at each corner) and interpolated in log(I). The converter is fitted on its square root with the standing current weighted, and its law has a weak-inversion knee (doc/notes/model-converter-knee.rst).
      - model bench (model_agreement, and model_np_gain, a row of the project's own) at every corner, planted fault missing_tail_unit, sign-off
    * - A5
      - A sequencer bench that compares only at rising edges misses a READY half a period early, and one that does not time the PD-to-READY interval misses a READY one edge early in some phases.
