@@ -3,6 +3,10 @@
 .include common.inc
 .include grid.inc
 
+* The first point of each w row follows a jump from the end of the last row, which can need more
+* than the default 50 Newton iterations. The gmin-stepping fallback has settled on a wrong point there.
+.option itl2=200
+
 * summer mirror headroom monitors
 * Each monitor copies the gate, source and drain voltages of one mirror device from the array's nets,
 * so its VDS - VDSsat can be read by name whether the array is the schematic or the extracted layout.

@@ -17,8 +17,15 @@ Cause
   because that put the column instance ahead of the headroom monitors.
 
 Fix
-  itl2 = 200 in the [spice] options of both configurations. In a copy of the failing sample folder,
-  that point then converges without gmin stepping and reads -255.41 mV, the same as a run that
-  solves each w row from its own operating point (a foreach over the weight levels). The
-  other 80 points moved by less than 1 uV. itl2 acts on DC sweep points only, and only where the default
-  iterations run out.
+  itl2 = 200 in the two decks that run the grid, benches/linearity.sp and model/decks/grid.sp. In a
+  copy of the failing sample folder, that point then converges without gmin stepping and reads
+  -255.41 mV, the same as a run that solves each w row from its own operating point (a foreach over
+  the weight levels). The other 80 points moved by less than 1 uV. With the deck option, `signoff sim
+  signoff/biaxon.toml linearity --samples 30` gave 30 of 30 samples within the limit (sample 23 at
+  4.18% FS) and the corner figures unchanged.
+
+  We first set itl2 in the [spice] options of both configurations (commit d36f800). Its CI run then
+  passed the mismatch row but stopped the phases bench at tt at 50.0009 us, at a clock edge, in the
+  way of doc/notes/reference-timestep.rst. itl2 reaches the transient only through its operating
+  point, so any change there can move the steps of a long transient and with them that Newton
+  failure. The option therefore stays in the grid decks only, and the transients run as they did.

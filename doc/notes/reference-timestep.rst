@@ -61,3 +61,8 @@ Cause found at sf_cold
   mechanism (a maximum step across logic edges, the trapezoidal method, or a simulator that restarts
   a failed step from its last good solution). We set none of them, because they would hide the same
   divergence in the runs that sign off. The case stays listed in signoff/pending.
+
+  The same failure can appear at a locked corner when anything moves the transient's steps. With
+  itl2 = 200 set for every deck (commit d36f800), the phases bench stopped at tt at 50.0009 us, at a
+  clock edge, in CI (doc/notes/dc-sweep-wrap.rst). The locked-corner transients ran through before
+  and after that commit, but the margin is numerical, not a property of the circuit.

@@ -7,6 +7,10 @@
 * the corner's header last, so that its supply overrides the harness default
 .include $header
 
+* The first point of each w row follows a jump from the end of the last row, which can need more
+* than the default 50 Newton iterations. The gmin-stepping fallback has settled on a wrong point there.
+.option itl2=200
+
 .control
 set num_threads=1
 set wr_singlescale
