@@ -634,8 +634,11 @@ def collect(configurations, root, run_root):
                 try:
                     corner, rest = split_where(where, corners)
                 except DataError as error:
-                    error.path = shown_path(values_path)
-                    raise
+                    # a drawn cell's figure names the cell, not a corner ("the bounding box of synarray")
+                    if row.source != CELL_SOURCE:
+                        error.path = shown_path(values_path)
+                        raise
+                    corner, rest = row.corners[0], ""
                 row.values.setdefault(corner, []).append((rest, value))
         tables.append((name, run, rows))
     return tables, problems

@@ -121,3 +121,12 @@ def test_missing_data_fails_after_writing_the_table(tmp_path):
     assert not list((tmp_path / "out").glob("*.png"))
     for name in ("plot_grid.png", "plot_wakeup.png", "plot_loop.png", "plot_mismatch.png", "synarray_layout.png"):
         assert f"{name} not written" in result.stderr
+
+
+def test_cell_figure_without_a_corner_lands_at_tt(tmp_path):
+    run = tmp_path / "runs" / "demo"
+    (run / "spec").mkdir(parents=True)
+    values = (CASE / "runs/demo/spec/values.csv").read_text()
+    (run / "spec" / "values.csv").write_text(values + "amp_area,the bounding box of amp,2000.5,um2,layout\n")
+    text, _, problems = table(tmp_path / "runs")
+    assert cells(text, "amp_area")[2] == "2000"

@@ -66,3 +66,10 @@ Cause found at sf_cold
   itl2 = 200 set for every deck (commit d36f800), the phases bench stopped at tt at 50.0009 us, at a
   clock edge, in CI (doc/notes/dc-sweep-wrap.rst). The locked-corner transients ran through before
   and after that commit, but the margin is numerical, not a property of the circuit.
+
+Next step
+  One run points at the stimulus. In a copy of the failing sf_cold folder, the clock's 2 ns linear
+  edges were replaced by raised-cosine edges of the same length, written as a repeating PWL with a
+  point every 0.1 ns, so that ngspice must place steps across each edge. That run went through to
+  148.4 us, with about three times the data rows. It was not run at any other corner, nor with its
+  figures compared, so the benches keep the linear edges for now.
