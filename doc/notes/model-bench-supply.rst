@@ -1,7 +1,8 @@
 Supply of the model bench's core decks
 ======================================
 
-The first run of the model bench at all three corners gave error_delta_pct = 99.4 at ss_cold and 6.0
+The first run of the model bench at all three corners (`signoff sim signoff/biaxon.toml model`, on
+the working tree that became commit e63d962) gave error_delta_pct = 99.4 at ss_cold and 6.0
 at ff_hot, with a PMOS threshold offset of -240 mV at ss_cold and a summer gain of 0.10 from DP.
 
 Cause

@@ -4,7 +4,8 @@ Converter law of the model
 The first fit of the model used the plain square law for each converter branch,
 I = beta/2 (w + V0 - dVT)^2 / (1 + theta (w + V0 - dVT)), zero below threshold, fitted on the square
 root of the branch current with the points near zero weight counted five times. At tt
-(`signoff sim signoff/biaxon.toml model --corner tt`, extracted array) the model bench printed
+(`signoff sim signoff/biaxon.toml model --corner tt`, extracted array, on the working tree that
+became commit e63d962) the model bench printed
 error_delta_pct = 2.78, against the row's 1.5, and the fitted tails missed the transistors' by up to
 5.1% of the full-scale tail.
 
@@ -20,8 +21,8 @@ Fix
   The overdrive is smoothed as in the EKV model, v = 2 nUT ln(1 + exp((w + V0 - dVT) / 2 nUT)), with
   nUT fitted for each branch. This is the plain overdrive in strong inversion and an exponential tail
   below threshold. The tails now fit within 1.1% at tt (1.4% at ss_cold, 0.8% at ff_hot), and
-  error_delta_pct is 0.60 at tt, 0.75 at ss_cold and 0.52 at ff_hot (the same command, all three
-  corners). theta still fits to zero at every corner. The long 1u/7u and 1.72u/4u converter devices
+  error_delta_pct is 0.60 at tt, 0.75 at ss_cold and 0.52 at ff_hot (the same command at all three
+  corners, and the CI run of commit 5ee4e3b). theta still fits to zero at every corner. The long 1u/7u and 1.72u/4u converter devices
   see little mobility degradation at these currents.
 
   The tail mirror was at first fitted as a straight line through the large tails, which put the
