@@ -16,7 +16,8 @@ With x = VIN - VREF and w = VW - VREF on each synapse,
     SUM - VREF = k sum(w x),  k > 0,
 
 in all four quadrants. Full scale (FS) is the mean of \|SUM - VREF\| at \|x\| = 100 mV and
-\|w\| = 400 mV on all eight synapses, about 0.47 V at the typical corner. Each weight converter gives
+\|w\| = 400 mV on all eight synapses, 0.471 V at the typical corner (transistor grid of the model bench, CI run of
+commit 5ee4e3b). Each weight converter gives
 I1 only above VREF and I2 only below it, and these currents tail two cross-coupled pairs whose outputs
 go as the square root of their tails, so the product is linear in both w and x.
 
@@ -205,14 +206,14 @@ model/synapse.py describes each synapse by its equations. A converter branch giv
 
 for the NMOS branch (I1) and with -w for the PMOS branch (I2), each with its own beta, dVT, theta and
 nUT. The smoothed overdrive is the plain overdrive in strong inversion and follows the exponential
-tail below threshold, which matters because the standing current (about 60 nA, V0 = 0.1 V) sits in
+tail below threshold, which matters because the standing current (60 nA at tt, V0 = 0.1 V) sits in
 moderate inversion (doc/notes/model-converter-knee.rst). A tail mirror copies each branch with its
 own ratio, less the 2 nA gate bleed. A pair with tail I and input x gives
 
     dI = betap x sqrt(4 I / betap - x^2) / 2,
 
-up to full steering, with its own input offset. The tails run from about 0.25 uA at zero weight to
-5 uA at full scale, from weak into strong inversion, so betap is fitted at 24 tail levels from 10 nA
+up to full steering, with its own input offset. In the converter sweeps of the CI run of commit 5ee4e3b
+the tails run from 0.24 uA at zero weight to 5.2 uA at full scale (tt), from weak into strong inversion, so betap is fitted at 24 tail levels from 10 nA
 to 10 uA and interpolated in log(I). The summer's gains from DP and DN and the feedback resistor Rf
 come from sweeps of their own blocks.
 

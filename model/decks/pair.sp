@@ -9,7 +9,8 @@ VDN dn 0 $dn
 VX vind vref 0
 RX vind vin 1k
 
-* pair A carries the tail, pair B is held off by a 1 pA tail
+* pair A's tail is a current source, as the mirror output that feeds it is, and pair B is held off
+* by a 1 pA tail. The drains sit at the bus voltages of the core's operating point.
 ITA ta 0 1u
 ITB tb 0 1p
 XP vin vref dp dn ta tb 0 mult
