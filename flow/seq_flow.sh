@@ -58,12 +58,24 @@ orfs() {
   make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
-# flow
+# flow, one bounded step at a time
+# Yosys's ABC step once hung with both processes idle on their pipes, rarely and not reproducibly,
+# so every step gets a bound far inside the bench's own time-out and one rerun after a hang.
+step_seconds=${FLOW_STEP_SECONDS:-300}
 echo "seq_flow: running the flow in $work (log flow.log)" >&2
-if ! orfs finish >"$work/flow.log" 2>&1; then
-  tail -n 20 "$work/flow.log" >&2
-  fail "the flow failed, see $work/flow.log"
-fi
+: >"$work/flow.log"
+for step in synth floorplan place cts route finish; do
+  if ! sh "$root/tools/bounded.sh" "flow step $step" "$step_seconds" \
+      --before "make --no-print-directory -C '$FLOW_HOME' DESIGN_CONFIG='$flow/config.mk' WORK_HOME='$work' clean_$step >>'$work/flow.log' 2>&1" \
+      -- make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$step" \
+      >>"$work/flow.log" 2>"$work/step.err"; then
+    cat "$work/step.err" >&2
+    tail -n 20 "$work/flow.log" >&2
+    fail "flow step $step failed, see $work/flow.log"
+  fi
+  cat "$work/step.err" >>"$work/flow.log"
+  grep '^bounded:' "$work/step.err" >&2 || true
+done
 
 # sign-off view
 lib_files() {
