@@ -6,8 +6,10 @@
 XMREF IB IB VDD VDD sg13_hv_pmos w=8u l=1u ng=1
 * 1:1 tail, 5 uA
 XMTAIL TAILP IB VDD VDD sg13_hv_pmos w=8u l=1u ng=1
-* 7:1 class-A source, 35 uA, so a 24 uA load still leaves 11 uA in the driver
-XMSRC OUT IB VDD VDD sg13_hv_pmos w=56u l=1u ng=7
+* 14:1 class-A source, 70 uA
+* It must exceed the largest current that Rf can take with SUM at its top rail (54 uA at ff_hot), or
+* SUMN is dragged below VREF and SUM folds back when the inputs pass their range
+XMSRC OUT IB VDD VDD sg13_hv_pmos w=112u l=1u ng=14
 
 * input pair
 * 15 kohm trades a quarter of the pair gm for slew rate (5 uA into 1.7 pF is 2.9 V/us)
@@ -23,8 +25,8 @@ XM3 D2 D2 VSS VSS sg13_hv_nmos w=2u l=16u ng=1
 XM4 D1 D2 VSS VSS sg13_hv_nmos w=2u l=16u ng=1
 
 * output stage
-* VGS near the mirror level at 35 uA, VDSsat 0.36 V at 59 uA against 0.54 V of output at ss_cold
-XMDRV OUT D1 VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+* twice the source's units, so VGS at 70 uA stays near the mirror level as it was at 35 uA
+XMDRV OUT D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 
 * Miller compensation
 * 15.5 kohm keeps the zero in the left half plane down to 11 uA in the driver
