@@ -1,0 +1,22 @@
+Hang in the sequencer flow's synthesis
+======================================
+
+In one clean-clone CI run, the stock flow's synthesis of the sequencer never finished. yosys and
+yosys-abc both sat idle on their pipes until signoff's 30-minute bench time-out, so biaxon ended
+SIGNOFF FAIL with no slack figures and the run took 35 minutes. Eight runs of flow/seq_flow.sh on
+their own passed. The hang is rare, and its cause inside ABC was not found.
+
+Fix
+  flow/seq_flow.sh now runs the flow one step at a time (synth, floorplan, place, cts, route,
+  finish), each through tools/bounded.sh with a bound of 300 s (FLOW_STEP_SECONDS). The whole flow
+  takes about 65 s here. A step that passes its bound is stopped with its whole process group, so yosys-abc
+  goes with yosys, its half-written results are cleared by the flow's own clean_STEP target, and it
+  is run once more. The script prints "bounded: flow step synth hung for 300 s and was stopped,
+  rerunning it once", and a second hang fails the bench plainly. The synthesis that writes the
+  sequencer's SPICE netlist (rtl/Makefile.inc) goes through the same wrapper with a bound of 120 s.
+  The worst case is then two bounds of one step plus the flow, about 11 minutes, well inside the
+  bench's time-out.
+
+  tests/test_bounded.py checks the wrapper: a status passed through, a hang rerun and said, a second
+  hang failing within its bound, the children of a hung step ended, and a bad bound refused. The
+  hang itself was not reproduced here, so the rerun has not been seen on the real flow.
