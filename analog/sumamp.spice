@@ -13,8 +13,11 @@ XMSRC OUT IB VDD VDD sg13_hv_pmos w=112u l=1u ng=14
 
 * input pair
 * 15 kohm trades a quarter of the pair gm for slew rate (5 uA into 1.7 pF is 2.9 V/us)
-XRS1 TAILP S1 VSS rppd w=1u l=58u
-XRS2 TAILP S2 VSS rppd w=1u l=58u
+* each as two 29 um segments in series, interleaved as drawn
+XRS1A TAILP RS1 VSS rppd w=1u l=29u
+XRS1B RS1 S1 VSS rppd w=1u l=29u
+XRS2A TAILP RS2 VSS rppd w=1u l=29u
+XRS2B RS2 S2 VSS rppd w=1u l=29u
 * 24 um2 each for 1.3 mV sigma across the pair, nwell on the tail node for headroom
 XM1 D1 VREF S1 TAILP sg13_hv_pmos w=12u l=2u ng=1
 XM2 D2 SUMN S2 TAILP sg13_hv_pmos w=12u l=2u ng=1
@@ -29,8 +32,9 @@ XM4 D1 D2 VSS VSS sg13_hv_nmos w=2u l=16u ng=1
 XMDRV OUT D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 
 * Miller compensation
-* 15.5 kohm keeps the zero in the left half plane down to 11 uA in the driver
-XRZ D1 CZ VSS rppd w=1u l=60u
+* 15.5 kohm keeps the zero in the left half plane down to 11 uA in the driver, two 30 um segments
+XRZ1 D1 RZ VSS rppd w=1u l=30u
+XRZ2 RZ CZ VSS rppd w=1u l=30u
 * 1.7 pF for a 1.3 to 1.5 MHz crossover
 XCC CZ OUT cap_cmim w=34u l=34u
 

@@ -21,7 +21,10 @@ METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
 # fill exclusion, drawn over matched groups so chip-level fill stays off them
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23)]
+# Metal layers only: Magic reads Activ.nofill (1/23) as an obstruction that erases poly outside
+# diffusion, and LVS then loses every resistor and gate. A script that needs the Activ and
+# GatPoly exclusion draws it with holes around its poly.
+NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23)]
 
 PAD = 0.29   # via pad on either metal; smaller pads break V1.c and V1.c1
 CUT = 0.19
