@@ -17,8 +17,15 @@ XT vdd 0 sum vref actp actn itail act
 * the op-amp's reference diode on IOA
 XMREF ioa ioa vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 
+* tail monitor
+* A copy of the tail device XM8 driven by the bias block's own node voltages, so its VDSsat reads
+* the same whether bias is the schematic or the extracted layout. It draws from its own sources.
+EMD md 0 itail 0 1
+EMG mg 0 nb 0 1
+XMM8 md mg 0 0 sg13_hv_nmos w=20u l=8u ng=2
+
 .control
-save v(actp) v(actn) v(itail) @n.xb.xm8.nsg13_hv_nmos[vds] @n.xb.xm8.nsg13_hv_nmos[vdss]
+save v(actp) v(actn) v(itail) @n.xmm8.nsg13_hv_nmos[vds] @n.xmm8.nsg13_hv_nmos[vdss]
 dc VS -0.6 0.6 0.01
 let act = v(actp) - v(actn)
 
@@ -29,6 +36,6 @@ let asymmetry = 100 * abs(act_pos + act_neg) / ((act_pos - act_neg) / 2)
 echo "asymmetry_pct = $&asymmetry"
 
 * tail VDS above VDSsat over the tanh's working range
-let margin = 1000 * (@n.xb.xm8.nsg13_hv_nmos[vds] - @n.xb.xm8.nsg13_hv_nmos[vdss])
+let margin = 1000 * (@n.xmm8.nsg13_hv_nmos[vds] - @n.xmm8.nsg13_hv_nmos[vdss])
 meas dc tail_margin_mv min margin from=-0.3 to=0.3
 .endc

@@ -36,14 +36,26 @@ IPN 0 snf dc 0 ac 0
 VPP spf sp dc 0 ac 0
 IPP 0 spf dc 0 ac 0
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumf sumf sum sn snf sp spf actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb cl clb hold holdb sumf sumf sum sn snf sp spf actp actn core
+
+* replica drain monitors: copies of XM10 and XM20 driven by the block's own node voltages,
+* so the margin reads the same on the schematic and on the extracted layout
+EMDN mdn 0 xc.xr.drn 0 1
+EMGN mgn 0 xc.xr.grn 0 1
+EMSN msn 0 sn 0 1
+XMM10 mdn mgn msn 0 sg13_hv_nmos w=16u l=7u ng=1
+EMDP mdp 0 xc.xr.drp 0 1
+EMGP mgp 0 xc.xr.grp 0 1
+EMSP msp 0 sp 0 1
+EMBP mbp 0 vdd 0 1
+XMM20 mdp mgp msp mbp sg13_hv_pmos w=27.52u l=4u ng=1
 
 .control
 * weights at 0 V
 alter VW dc = 0
 op
-let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xc.xr.xm10.nsg13_hv_nmos[vdss])
-let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xc.xr.xm20.nsg13_hv_pmos[vdss]))
+let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xmm10.nsg13_hv_nmos[vdss])
+let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xmm20.nsg13_hv_pmos[vdss]))
 echo "drain_margin_mv = $&mn"
 echo "drain_margin_mv = $&mp"
 alter VPN ac = 1
@@ -87,8 +99,8 @@ echo "pm_deg = $&pm"
 * weights at 0.4 V
 alter VW dc = 0.4
 op
-let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xc.xr.xm10.nsg13_hv_nmos[vdss])
-let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xc.xr.xm20.nsg13_hv_pmos[vdss]))
+let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xmm10.nsg13_hv_nmos[vdss])
+let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xmm20.nsg13_hv_pmos[vdss]))
 echo "drain_margin_mv = $&mn"
 echo "drain_margin_mv = $&mp"
 alter VPN ac = 1
@@ -132,8 +144,8 @@ echo "pm_deg = $&pm"
 * weights at -0.4 V
 alter VW dc = -0.4
 op
-let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xc.xr.xm10.nsg13_hv_nmos[vdss])
-let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xc.xr.xm20.nsg13_hv_pmos[vdss]))
+let mn = 1000 * (v(xc.xr.drn) - v(sn) - @n.xmm10.nsg13_hv_nmos[vdss])
+let mp = 1000 * (v(sp) - v(xc.xr.drp) - abs(@n.xmm20.nsg13_hv_pmos[vdss]))
 echo "drain_margin_mv = $&mn"
 echo "drain_margin_mv = $&mp"
 alter VPN ac = 1
