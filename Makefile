@@ -1,7 +1,12 @@
 # biaxon: build the sequencer netlist, run the unit tests and sign off
 
 CONFIG := signoff/biaxon.toml
-CONFIGS := signoff/biaxon.toml signoff/synarray.toml
+# every configuration in signoff/: the column, and each drawn block on its own
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+# the column's runs are the longest, so they start first and the blocks share the cores left
+CORES ?= $(shell nproc)
+COLUMN_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )))
+BLOCK_CORES ?= $(shell echo $$(( $(CORES) > 3 ? 2 : 1 )))
 BENCHES := linearity summation mac wakeup phases supply activation loop replica
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_high ff_cold_high ss_cold_bcs ff_hot_wcs sf_cold fs_hot
 
@@ -24,9 +29,15 @@ build: seq layout
 unit:
 	python3 -m pytest -q tests
 
-# both configurations run even when the first fails, and either failing fails the target
+# every configuration runs even when another fails, and any failing fails the target; the column
+# runs beside the blocks, and its output follows theirs
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)
+	status=0; \
+	signoff run -j $(COLUMN_CORES) $(CONFIG) > $(BUILD)/signoff-column.log 2>&1 & column=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run -j $(BLOCK_CORES) $$config || status=1; done; \
+	wait $$column || status=1; \
+	cat $(BUILD)/signoff-column.log; exit $$status
 
 test: build unit signoff
 

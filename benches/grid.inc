@@ -1,10 +1,10 @@
 * Grid stimulus of the column core, shared by the linearity and model benches
 
-* enabled, clamp open
+* enabled, clamp open (nets cl and clb: no net is named like a cell, see doc/notes/probe-rename.rst)
 VEN en 0 {vdd}
 VENB enb 0 0
-VCL clamp 0 0
-VCLB clampb 0 {vdd}
+VCL cl 0 0
+VCLB clb 0 {vdd}
 VHD hold 0 0
 VHDB holdb 0 {vdd}
 
@@ -29,4 +29,4 @@ RW6 win vw6 1k
 RW7 win vw7 1k
 
 * column core
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumf sumf sum sn sn sp sp actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb cl clb hold holdb sumf sumf sum sn sn sp sp actp actn core

@@ -2,11 +2,11 @@
 .include ../analog/core.spice
 .include common.inc
 
-* enabled, clamp open
+* enabled, clamp open (nets cl and clb: no net is named like a cell, see doc/notes/probe-rename.rst)
 VEN en 0 {vdd}
 VENB enb 0 0
-VCL clamp 0 0
-VCLB clampb 0 {vdd}
+VCL cl 0 0
+VCLB clb 0 {vdd}
 VHD hold 0 0
 VHDB holdb 0 {vdd}
 
@@ -34,7 +34,7 @@ RW7 win vw7 1k
 VPS sumo sumf dc 0 ac 0
 IPS 0 sumo dc 0 ac 0
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumo sumf sum sn sn sp sp actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb cl clb hold holdb sumo sumf sum sn sn sp sp actp actn core
 
 .control
 * weights at 0 V

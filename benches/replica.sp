@@ -2,11 +2,11 @@
 .include ../analog/core.spice
 .include common.inc
 
-* enabled, clamp open
+* enabled, clamp open (nets cl and clb: no net is named like a cell, see doc/notes/probe-rename.rst)
 VEN en 0 {vdd}
 VENB enb 0 0
-VCL clamp 0 0
-VCLB clampb 0 {vdd}
+VCL cl 0 0
+VCLB clb 0 {vdd}
 VHD hold 0 0
 VHDB holdb 0 {vdd}
 

@@ -2,11 +2,11 @@
 .include ../analog/core.spice
 .include common.inc
 
-* enabled, clamp open
+* enabled, clamp open (nets cl and clb: no net is named like a cell, see doc/notes/probe-rename.rst)
 VEN en 0 {vdd}
 VENB enb 0 0
-VCL clamp 0 0
-VCLB clampb 0 {vdd}
+VCL cl 0 0
+VCLB clb 0 {vdd}
 VHD hold 0 0
 VHDB holdb 0 {vdd}
 
@@ -31,7 +31,7 @@ RW5 wr vw5 1k
 RW6 wr vw6 1k
 RW7 wr vw7 1k
 
-XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb clamp clampb hold holdb sumf sumf sum sn sn sp sp actp actn core
+XC vdd 0 vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 en enb cl clb hold holdb sumf sumf sum sn sn sp sp actp actn core
 
 .control
 * results of each op live in their own plot, so they are carried in variables

@@ -23,11 +23,15 @@ from tools.rawdata import NUMBER, DataError, read_columns
 from tools.settling import crossings, find_episodes
 
 PROGRAM = "plots"
-CONFIGURATIONS = ("signoff/biaxon.toml", "signoff/synarray.toml")
+CONFIGURATIONS = ("signoff/biaxon.toml", "signoff/synarray.toml", "signoff/sumamp.toml", "signoff/act.toml",
+                  "signoff/clamp.toml", "signoff/wref.toml", "signoff/bias.toml", "signoff/lshift.toml")
+# drawn blocks for the picture of every block, the array first
+BLOCKS = ("synarray", "sumamp", "act", "clamp", "wref", "bias", "lshift")
 COLUMN = "biaxon"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUNS = ROOT / "build" / "signoff"
 GDS = ROOT / "build" / "gds" / "synarray.gds"
+GDS_DIR = ROOT / "build" / "gds"
 TABLE = "datasheet_table.rst"
 MODEL_TABLE = "datasheet_model.rst"
 
@@ -69,8 +73,14 @@ SOURCES = {
     "seqflow": "routed layout",
     "rules": "drawn layout",
 }
-DECK_SOURCE = "extracted array"
 CELL_SOURCE = "drawn layout"
+
+
+def deck_source(name, drawn):
+    """Where a deck's figure comes from: the extracted column, or the blocks extracted around schematics."""
+    if name == COLUMN:
+        return "extracted column"
+    return "extracted " + ", ".join(drawn) if drawn else "schematics"
 
 SAMPLE_FOLDER = re.compile(r"(?P<set>.+)_sample_(?P<number>\d+)")
 FIGURE_LINE = r"^\s*{name}\s*=\s*(" + NUMBER + r")\s*$"
@@ -433,6 +443,45 @@ def plot_layout(gds, png):
     return []
 
 
+def plot_blocks(gds_dir, png):
+    """Every drawn block at one scale, named with its size."""
+    try:
+        from layout.png import save_montage
+    except ImportError as error:
+        raise DataError(f"no KLayout module for the layout picture ({error})") from None
+    import tempfile
+    from PIL import Image
+    blocks = [(name, require(Path(gds_dir) / f"{name}.gds")) for name in BLOCKS]
+    with tempfile.TemporaryDirectory() as folder:
+        raw = Path(folder) / "blocks.png"
+        places = save_montage(blocks, raw, width=1600)
+        with Image.open(raw) as image:
+            picture = np.asarray(image.convert("RGB"))
+    plt = pyplot()
+    height, width = picture.shape[:2]
+    figure = plt.figure(figsize=(width / 200, height / 200 + 0.4))
+    axes = figure.add_axes([0, 0.05, 1, 0.95])
+    axes.imshow(picture)
+    axes.set_axis_off()
+    sizes = {name: block_size(gds) for name, gds in blocks}
+    for name, (x0, y0, x1, y1) in places.items():
+        w, h = sizes[name]
+        axes.text(x0, y1 + 4, f"{name} {w:.1f} x {h:.1f} um",
+                  fontsize=5, va="top", ha="left", color="0.1")
+    caption(figure, f"Drawn blocks at one scale, Activ, GatPoly and Metal1 to Metal4 shown; "
+                    f"{shown_path(gds_dir)}/*.gds of {RUN_NAME or 'make layout in this checkout'}")
+    save(plt, figure, png)
+    return []
+
+
+def block_size(gds):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
 # Table of figures
 
 @dataclass
@@ -469,6 +518,8 @@ def load_configuration(config, root):
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
     cells = set(data.get("library", {}).get("cells", [])) | {cell["name"] for cell in data.get("cell", [])}
+    drawn = [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    name = data.get("name", Path(config).stem)
 
     rows = []
     for part in parts:
@@ -477,7 +528,7 @@ def load_configuration(config, root):
             if prefix in SOURCES:
                 source = SOURCES[prefix]
             elif prefix in benches and "deck" in benches[prefix]:
-                source = DECK_SOURCE
+                source = deck_source(name, drawn)
             elif prefix in cells and prefix not in benches:
                 source = CELL_SOURCE
             else:
@@ -492,7 +543,6 @@ def load_configuration(config, root):
                 name=spec["name"], about=spec.get("about", ""), figure=spec["figure"], unit=spec.get("unit", ""),
                 minimum=spec.get("min"), maximum=spec.get("max"), stretch=bool(spec.get("stretch", False)),
                 corners=used, source=source))
-    name = data.get("name", Path(config).stem)
     return name, corners, rows
 
 
@@ -730,6 +780,7 @@ def main(argv=None):
         ("plot_mismatch.png", lambda png: plot_mismatch(run_root, png)),
         ("plot_model.png", lambda png: plot_model(run_root, png)),
         ("synarray_layout.png", lambda png: plot_layout(arguments.gds, png)),
+        ("layout_blocks.png", lambda png: plot_blocks(Path(arguments.gds).parent, png)),
         (TABLE, lambda path: write_table(run_root, path)),
         (MODEL_TABLE, lambda path: write_model_table(run_root, path)),
     ]

@@ -13,7 +13,7 @@ SYNARRAY_GDS := $(GDS_DIR)/synarray.gds
 
 layout: $(LAYOUT_GDS)
 
-$(GDS_DIR)/%.gds: layout/%.py layout/draw.py
+$(GDS_DIR)/%.gds: layout/%.py layout/draw.py layout/stack.py
 	@mkdir -p $(GDS_DIR)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r $<
 

@@ -169,16 +169,8 @@ for x in dummy_x:
 
 
 def nofill(box):
-    """Magic reads the Activ fill exclusion (1/23) as an obstruction that wipes poly outside
-    diffusion, gate heads and resistor bodies alike, so that layer gets holes over all poly."""
-    for spec in draw.NOFILL:
-        if spec != (1, 23):
-            canvas.rect(spec, *box)
-    poly = pya.Region()
-    for spec in (draw.GATPOLY, POLYRES):
-        poly += pya.Region(canvas.top.begin_shapes_rec(canvas.layer(spec)))
-    area = pya.Region(pya.Box(*[draw.nm(v) for v in box])) - poly.sized(draw.nm(0.1))
-    canvas.top.shapes(canvas.layer((1, 23))).insert(area)
+    """Fill exclusion over a matched group, the Activ part holed round the poly."""
+    canvas.nofill_holed(box, (draw.GATPOLY, POLYRES))
 
 
 nofill((-0.6, ROW1_Y - 2.5, pair_right + 0.6, ROW2_Y + W + 2.5))

@@ -1,55 +1,13 @@
 # Bias distribution: NMOS mirror rows with their outputs, the rppd, then the PMOS rows in one well
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__))); import draw
-import pya
-from draw import GATPOLY, CONT, METAL1, METAL2, METAL3, PSD, NWELL, THICKOX, PAD, CONTACT
+from stack import Island, Row, Tap, Block, nofill, bus_layout
 
 OUT = globals().get("out", "build/gds/bias.gds")
-
-HEAD_CONTACT = 0.30
-HEAD_END = 0.53
-TRACK_FIRST = 1.0
-TRACK_PITCH = 0.6
-ISLAND_GAP = 0.6
-STACK_GAP = 0.7
-TAP_GAP = 0.9
-COLUMN_PITCH = 0.8
-BUS_WIDTH = 0.38
-BUS_PITCH = 0.6
-MARGIN = 0.6
 
 canvas = draw.Canvas("bias")
 
 
-# device rows
-
-class Island:
-    """One PCell of equal fingers; neighbouring fingers share the strip between them."""
-
-    def __init__(self, kind, width, length, gates, strips, gap=ISLAND_GAP):
-        assert len(strips) == len(gates) + 1
-        self.kind, self.width, self.length = kind, width, length
-        self.gates, self.strips, self.gap = gates, strips, gap
-        self.size = len(gates) * (length + 0.38) + 0.30
-
-    def cell(self):
-        name = "nmosHV" if self.kind == "n" else "pmosHV"
-        fingers = len(self.gates)
-        return canvas.pcell(name, w=f"{self.width * fingers:g}u", l=f"{self.length:g}u", ng=str(fingers))
-
-    def place(self, x, y):
-        return canvas.place(self.cell(), x, y)
-
-    def gate_points(self, x):
-        pitch = self.length + 0.38
-        return [(x + 0.34 + k * pitch + self.length / 2, net) for k, net in enumerate(self.gates)]
-
-    def strip_points(self, x):
-        pitch = self.length + 0.38
-        return [(x + 0.15 + k * pitch, net) for k, net in enumerate(self.strips)]
-
-    def strip_top(self, y):
-        return y + 0.3
-
+# resistor, placed in a row like an island
 
 class Resistor:
     """rppd meander from the kit's PCell; an odd bend count leaves both heads at the bottom."""
@@ -67,7 +25,7 @@ class Resistor:
         self.width = box.top
         self.left = -box.left
 
-    def place(self, x, y):
+    def place(self, canvas, x, y):
         return canvas.place(self.cell, x + self.left, y)
 
     def gate_points(self, x):
@@ -80,167 +38,6 @@ class Resistor:
 
     def strip_top(self, y):
         return y - 0.13
-
-
-class Row:
-    def __init__(self, kind, islands):
-        self.kind = kind
-        self.islands = islands
-        self.height = max(island.width for island in islands)
-        self.size = sum(island.size for island in islands) + sum(island.gap for island in islands[1:])
-        self.up = list(dict.fromkeys(net for island in islands for net in island.gates))
-        self.down = list(dict.fromkeys(net for island in islands for net in island.strips))
-
-    def reach(self, nets):
-        return TRACK_FIRST + TRACK_PITCH * (len(nets) - 1) + PAD / 2
-
-
-class Tap:
-    def __init__(self, kind, net):
-        self.kind, self.net, self.height = kind, net, 1.0
-
-
-class Block:
-    """A stack of rows and tap strips; every net that leaves a channel gets a Metal3 column."""
-
-    def __init__(self, x0, items):
-        self.x0 = x0
-        self.items = items
-        rows = [item for item in items if isinstance(item, Row)]
-        self.width = max(row.size for row in rows) + 2 * MARGIN
-        self.tracks = {}
-        self.attach = {}
-
-    def track(self, key, net, y, x):
-        entry = self.tracks.setdefault((key, net), [y, x, x])
-        entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
-        refs = self.attach.setdefault(net, [])
-        if ("track", (key, net)) not in refs:
-            refs.append(("track", (key, net)))
-
-    def draw(self, y0):
-        y = y0
-        spans = []
-        for index, item in enumerate(self.items):
-            if isinstance(item, Tap):
-                y += TAP_GAP
-                self.draw_tap(item, y)
-                spans.append((y - 0.24, y + 1.24))
-                y += item.height + TAP_GAP
-            else:
-                y += item.reach(item.down)
-                self.draw_row(item, str(index), y)
-                spans.append((y - 0.62, y + item.height + 0.62))
-                y += item.height + item.reach(item.up) + STACK_GAP
-        self.top = y
-        self.spans = dict(zip(map(id, self.items), spans))
-
-        # one well over each run of PMOS rows and ntap strips
-        runs, open_run = [], False
-        for item, span in zip(self.items, spans):
-            if item.kind in ("p", "ntap"):
-                if open_run:
-                    runs[-1][1] = span[1]
-                else:
-                    runs.append(list(span))
-                open_run = True
-            else:
-                open_run = False
-        for low, high in runs:
-            canvas.rect(NWELL, self.x0, low, self.x0 + self.width, high)
-
-    def draw_tap(self, tap, y):
-        length = self.width - 2 * MARGIN
-        name = "ptap1" if tap.kind == "ptap" else "ntap1"
-        canvas.place(canvas.pcell(name, w=f"{length:g}u", l="1u"), self.x0 + MARGIN, y)
-        self.attach.setdefault(tap.net, []).append(("tap", y + 0.5))
-
-    def draw_row(self, row, key, y):
-        x = self.x0 + MARGIN
-        boxes, heads, pmos = [], [], []
-        up = {net: y + row.height + TRACK_FIRST + TRACK_PITCH * k for k, net in enumerate(row.up)}
-        down = {net: y - TRACK_FIRST - TRACK_PITCH * k for k, net in enumerate(row.down)}
-        h = PAD / 2
-        for number, island in enumerate(row.islands):
-            if number:
-                x += island.gap
-            box = island.place(x, y)
-            boxes.append(box)
-            if island.kind == "p":
-                pmos.append(box)
-            top_edge = y + island.width
-            half = island.length / 2
-
-            # gate heads up, strips down
-            for gx, net in island.gate_points(x):
-                canvas.rect(GATPOLY, gx - half, top_edge, gx + half, top_edge + HEAD_END)
-                heads.append((gx - half, top_edge, gx + half, top_edge + HEAD_END))
-                c = top_edge + HEAD_CONTACT
-                canvas.rect(CONT, gx - CONTACT / 2, c, gx + CONTACT / 2, c + CONTACT)
-                canvas.rect(METAL1, gx - h, c - 0.05, gx + h, up[net] + h)
-                canvas.via(gx, up[net], 1, 2)
-                self.track(key + "u", net, up[net], gx)
-            for sx, net in island.strip_points(x):
-                canvas.rect(METAL1, sx - h, down[net] - h, sx + h, island.strip_top(y))
-                canvas.via(sx, down[net], 1, 2)
-                self.track(key + "d", net, down[net], sx)
-            x += island.size
-
-        # one oxide across the block for the row, one implant over its PMOS
-        if row.kind == "r":
-            return
-        outline = draw.union(boxes + [draw.grow(head, 0.34) for head in heads])
-        canvas.rect(THICKOX, self.x0, outline[1] - 0.05, self.x0 + self.width, outline[3] + 0.05)
-        if pmos:
-            activ = draw.union([draw.grow(b, -0.62) for b in pmos])
-            canvas.rect(PSD, *draw.grow(activ, 0.18, 0.40))
-
-    def draw_columns(self, bus_y):
-        nets = [net for net in self.attach if net in bus_y or len(self.attach[net]) > 1]
-        self.columns = {}
-        for k, net in enumerate(nets):
-            x = self.x0 + MARGIN + 0.2 + COLUMN_PITCH * k
-            self.columns[net] = x
-            ys = []
-            for kind, ref in self.attach[net]:
-                if kind == "track":
-                    entry = self.tracks[ref]
-                    entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
-                    ys.append(entry[0])
-                    canvas.via(x, entry[0], 2, 3)
-                else:
-                    ys.append(ref)
-                    canvas.via(x, ref, 1, 3)
-                    canvas.rect(METAL2, x - 0.3, ref - PAD / 2, x + 0.3, ref + PAD / 2)
-            if net in bus_y:
-                ys.append(bus_y[net])
-                canvas.via(x, bus_y[net], 2, 3)
-            canvas.rect(METAL3, x - PAD / 2, min(ys) - PAD / 2, x + PAD / 2, max(ys) + PAD / 2)
-
-        for (key, net), (ty, x1, x2) in self.tracks.items():
-            if x2 - x1 < 0.4:
-                x1, x2 = (x1 + x2) / 2 - 0.2, (x1 + x2) / 2 + 0.2
-            canvas.rect(METAL2, x1 - PAD / 2, ty - PAD / 2, x2 + PAD / 2, ty + PAD / 2)
-
-
-def nofill(box):
-    """Fill exclusion over a matched group. Magic reads the Activ exclusion (1/23) as an obstruction
-    that replaces poly outside diffusion, which cuts every gate head off its channel, so that layer
-    is drawn with holes over the poly."""
-    for spec in draw.NOFILL:
-        if spec != (1, 23):
-            canvas.rect(spec, *box)
-    poly = pya.Region(canvas.top.begin_shapes_rec(canvas.layer(GATPOLY)))
-    area = pya.Region(pya.Box(*[draw.nm(v) for v in box])) - poly.sized(draw.nm(0.1))
-    canvas.top.shapes(canvas.layer((1, 23))).insert(area)
-
-
-def bus_layout(nets, x1, x2, y0=0.6):
-    bus_y = {net: y0 + BUS_PITCH * k for k, net in enumerate(nets)}
-    for net, y in bus_y.items():
-        canvas.rect(METAL2, x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
-        canvas.label(METAL2, net, x1 + 0.5, y)
-    return bus_y
 
 
 # NMOS mirror: the NB diode units (N) interdigitated with every 2u/4u output that copies them,
@@ -301,14 +98,14 @@ PORTS = ["VSS", "VDD", "IBIAS", "EN", "ENB", "VREF", "NB", "PB", "VBN2", "VBC", 
 resistor = Row("r", [Resistor(0.5, 14.35, 35, ["VBD", "VBC"])])
 n_items, p_items = n_rows(), p_rows()
 items = n_items + [resistor] + p_items
-block = Block(0.0, items)
-bus_y = bus_layout(PORTS, 0.0, block.width)
+block = Block(canvas, 0.0, items)
+bus_y = bus_layout(canvas, PORTS, 0.0, block.width)
 stack_y = max(bus_y.values()) + 1.0
 block.draw(stack_y)
 block.draw_columns(bus_y)
 
 # the mirror groups stay out of chip fill
-nofill(channel_box(n_items[4], n_items[6]))
-nofill(channel_box(p_items[1], p_items[1]))
+nofill(canvas, channel_box(n_items[4], n_items[6]))
+nofill(canvas, channel_box(p_items[1], p_items[1]))
 
 canvas.write(OUT)

@@ -21,10 +21,11 @@ METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
 # fill exclusion, drawn over matched groups so chip-level fill stays off them
-# Metal layers only: Magic reads Activ.nofill (1/23) as an obstruction that erases poly outside
-# diffusion, and LVS then loses every resistor and gate. A script that needs the Activ and
-# GatPoly exclusion draws it with holes around its poly.
+# Magic reads the Activ and GatPoly exclusions (1/23, 5/23) as obstructions that erase poly outside
+# diffusion, and LVS then loses every resistor and gate, so nofill_holed draws them with holes
+# round the poly.
 NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23)]
+FRONT_NOFILL = [(1, 23), (5, 23)]
 
 PAD = 0.29   # via pad on either metal; smaller pads break V1.c and V1.c1
 CUT = 0.19
@@ -88,6 +89,17 @@ class Canvas:
     def nofill(self, x1, y1, x2, y2):
         for spec in NOFILL:
             self.rect(spec, x1, y1, x2, y2)
+
+    def nofill_holed(self, box, poly=(GATPOLY,)):
+        """Metal fill exclusion over box, and the Activ and GatPoly exclusions with holes 0.1 um
+        round every shape of the poly layers (gate heads and resistor bodies alike)."""
+        self.nofill(*box)
+        shapes = pya.Region()
+        for spec in poly:
+            shapes += pya.Region(self.top.begin_shapes_rec(self.layer(spec)))
+        area = pya.Region(pya.Box(*[nm(v) for v in box])) - shapes.sized(nm(0.1))
+        for spec in FRONT_NOFILL:
+            self.top.shapes(self.layer(spec)).insert(area)
 
     def bbox(self):
         box = self.top.dbbox()

@@ -298,16 +298,8 @@ for net in PORTS:
 
 
 def nofill(box):
-    """Magic reads the Activ fill exclusion (1/23) as an obstruction that wipes poly outside
-    diffusion, gate heads and resistor bodies alike, so that layer gets holes over all poly."""
-    for spec in draw.NOFILL:
-        if spec != (1, 23):
-            canvas.rect(spec, *box)
-    poly = pya.Region()
-    for spec in (draw.GATPOLY, POLYRES):
-        poly += pya.Region(canvas.top.begin_shapes_rec(canvas.layer(spec)))
-    area = pya.Region(pya.Box(*[draw.nm(v) for v in box])) - poly.sized(draw.nm(0.1))
-    canvas.top.shapes(canvas.layer((1, 23))).insert(area)
+    """Fill exclusion over a matched group, the Activ part holed round the poly."""
+    canvas.nofill_holed(box, (draw.GATPOLY, POLYRES))
 
 
 nofill((-0.2, RES_Y - 0.6, res_right + 0.2, res_top + 0.2))

@@ -600,10 +600,9 @@ for net, y in list(BUS.items()) + [("VSS", VSS_A), ("VREF", VREF_LINES[0])]:
 label(METAL4, "DP", left + 0.3, DP_LINES[0])
 label(METAL4, "DN", left + 0.3, DN_LINES[0])
 
-# Fill is kept off the matched groups over their Activ only. Magic reads the Activ fill block as an
-# obstruction on its active plane, which erases gate poly and contacts lying under it outside Activ.
+# fill kept off every matched group
 for group in matched:
-    cv.nofill(*group)
+    cv.nofill_holed(group)
 
 # the VREF lines of the two pair rows joined at both ends of the array
 for x in (left + 0.15, array_right - 0.3):

@@ -43,8 +43,16 @@ def test_row_with_figures():
     # the worse of the two tt figures against a lower limit
     assert (tt, ss_cold, ff_hot) == ("52.5", "51.25", "49.5")
     assert met == "missed"
-    assert source == "extracted array"
+    # the demo configuration draws no cell
+    assert source == "schematics"
     assert rows["gain"].corners == ("tt", "ss_cold", "ff_hot")
+
+
+def test_deck_source_names_the_extracted_cells():
+    assert plots.deck_source(plots.COLUMN, ["synarray", "sumamp"]) == "extracted column"
+    assert plots.deck_source("wref", ["wref"]) == "extracted wref"
+    assert plots.deck_source("pair", ["amp", "bias"]) == "extracted amp, bias"
+    assert plots.deck_source("demo", []) == "schematics"
 
 
 def test_stretch_and_two_sided_rows():

@@ -24,8 +24,9 @@ Fill blocking over gate contacts
 The first cut drew the nofill layers over each pair block as a whole. LVS then found the VIN gates
 disconnected, although DRC passed. Magic reads the Activ fill block (1/23) as an obstruction on its
 active plane, where it replaces the gate poly and contacts that lie outside Activ. The VIN contacts
-sat in the gap between the two rows, inside that rectangle. We now draw the fill block over the Activ
-of each island only, so no gate head or bridge lies under it.
+sat in the gap between the two rows, inside that rectangle. Each island now gets its own exclusion
+through Canvas.nofill_holed, which draws the metal layers whole and the Activ and GatPoly layers
+with a hole round every poly shape, so no gate head or bridge lies under an obstruction.
 
 Dummies that LVS keeps
 ----------------------

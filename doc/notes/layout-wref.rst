@@ -18,5 +18,6 @@ Cause
 
 Fix
   The Activ exclusion is drawn as the group's rectangle less the GatPoly grown by 0.1 um, so it has a
-  hole over every gate head. The blocks then match. The same applies to any block that draws a fill
-  exclusion through Canvas.nofill in layout/draw.py, which draws 1/23 as a plain rectangle.
+  hole over every gate head. The blocks then match. The GatPoly exclusion (5/23) maps to the same
+  kind of obstruction in Magic's reading, so Canvas.nofill_holed in layout/draw.py now draws both
+  with these holes, and every drawn block uses it. Canvas.nofill draws the metal exclusions alone.
