@@ -36,10 +36,18 @@ RW7 ws vw7 1k
 XCOL vdd 0 vddl vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vw0 vw1 vw2 vw3 vw4 vw5 vw6 vw7 clk pd ready sum actp actn column
 
 * currents are averaged over whole clock periods
+* The averages are taken of i(VDD) itself and scaled afterwards. A par() expression in .meas becomes a
+* B source inside the circuit, and one carrying 1e9 times a supply current stalled the extracted
+* column's transient at tt (doc/notes/supply-bench-stall.rst).
 .tran 10n 32u
-.meas tran ipd_na avg par('-1e9*i(VDD)') from=3u to=8u
-.meas tran ipd_logic_na avg par('-1e9*i(VDDL)') from=3u to=8u
-.meas tran ipd_logic_clocked_na avg par('-1e9*i(VDDL)') from=8u to=10u
-.meas tran iactive_pos_ua avg par('-1e6*i(VDD)') from=19u to=22u
-.meas tran iactive_neg_ua avg par('-1e6*i(VDD)') from=29u to=32u
+.meas tran ivdd_pd avg i(VDD) from=3u to=8u
+.meas tran ivddl_pd avg i(VDDL) from=3u to=8u
+.meas tran ivddl_clocked avg i(VDDL) from=8u to=10u
+.meas tran ivdd_pos avg i(VDD) from=19u to=22u
+.meas tran ivdd_neg avg i(VDD) from=29u to=32u
+.meas tran ipd_na param='-1e9*ivdd_pd'
+.meas tran ipd_logic_na param='-1e9*ivddl_pd'
+.meas tran ipd_logic_clocked_na param='-1e9*ivddl_clocked'
+.meas tran iactive_pos_ua param='-1e6*ivdd_pos'
+.meas tran iactive_neg_ua param='-1e6*ivdd_neg'
 .meas tran iactive_ua param='max(iactive_pos_ua,iactive_neg_ua)'
