@@ -179,3 +179,61 @@ in the README); crossings are `make crossings` (doc/notes/crossings.rst).
      - serious
      - tb/seq_tb.sv compares every output 1 ns before every rising and falling clock edge and times every PD-to-READY interval in rising edges against its model. READY one edge early is planted as tests/faults/ready_one_edge_early.patch.
      - seqbench (sequencer_bench, sequencer_reset), planted fault ready_one_edge_early, sign-off
+
+Review of the signed-off column and its drawn array
+---------------------------------------------------
+
+The signed-off column was read again after a clean-clone CI run. Operating points were taken beyond
+the input range, and the drawn array's GDS and extracted netlist were measured. Runs named "CI" are
+the clean-clone `.ci/run` named at the end of doc/datasheet.rst, in which every configuration in
+signoff/ is signed off and biaxon simulates every analog block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Clean-clone CI. The sequencer flow's synthesis hung in ABC until signoff's 30-minute time-out, and biaxon ended SIGNOFF FAIL with no slack figures. Standalone runs of the flow passed.
+     - serious for CI
+     - Each flow step and the netlist synthesis run through tools/bounded.sh (300 s and 120 s). A hung step is stopped with its process group, rerun once with a message, and a second hang fails (doc/notes/flow-hang.rst).
+     - tests/test_bounded.py; seqflow in CI. The hang itself was not reproduced here.
+   * - E2
+     - ss_cold, every weight at +400 mV, x past its range. The op-amp's 35 uA class-A pull-up ran out and SUM folded back from +1.16 V to +0.51 V. At ff_hot the activation read +0.155 V against +0.775 V saturated.
+     - serious
+     - The class-A source is doubled to 70 uA (14 units of the 5 uA reference) and the driver to 20u/2u, so the amplifier rails in voltage before it runs out of current (doc/notes/output-fold-back.rst).
+     - foldback bench, rows sum_monotonic and act_monotonic (zero reversals) at every corner, CI
+   * - E3
+     - The drawn pairs had their dummies in separate islands, unequal end diffusion and opposite finger order in pairs A and B, so their edge offsets added at zero weight.
+     - serious
+     - Each pair is drawn as islands of 2u/4u fingers with a dummy at both ends inside the same diffusion, and both pairs of a synapse share one centroid with the same order towards DP and DN (doc/notes/layout-synarray.rst).
+     - extracted netlist: every pair finger has as = ad = 0.38 pm2; mismatch_yield on the extracted array, CI
+   * - E4
+     - DP carried 230 fF of wiring and DN 296 fF, TB 30 % more than TA, and VREF and VBN2 coupled to one bus each.
+     - serious
+     - DP, DN and VREF run on Metal4 over the pairs between VSS shields, in the order VSS DN VSS DP VSS DN VSS DP VSS. The block maps onto itself with TA and TB swapped.
+     - balance bench (tools/capbalance.py): rows bus_balance (0.31 %) and tail_balance (2.55 %) within 3 %, synarray in CI
+   * - E5
+     - The summer's groups had no end dummies and unbalanced drain direction, and SUMN coupled 16.5 fF to NB.
+     - minor
+     - Every matched group of the summer is a cross-quad of islands in two rows with end dummies.
+     - extracted netlist: every finger of M1 to M8 has as = ad = 1.9 pm2, and the extraction lists no capacitance between SUMN and NB
+   * - E6
+     - 2,615 um2 a synapse, with an empty bus channel and unused upper metals.
+     - minor
+     - Buses over the devices on Metal4 and Metal5, dummies inside the diffusion, tie strips shared between rows.
+     - array_area: 394.5 x 22.7 um, 1,120 um2 a synapse, CI
+   * - E7
+     - The kit's density deck fails on the block, so chip-level fill would land unevenly over matched groups. Antenna rules are not run by signoff.
+     - minor
+     - Every matched group of every drawn block carries fill exclusion on Metal1 to Metal5 and, holed round the poly, on Activ and GatPoly. Density and antenna stay chip-level checks.
+     - layout section of doc/datasheet.rst, which lists the checks not run
+   * - E8
+     - sf_cold and fs_hot crossings. The all-negative full-scale vector misses by 6.64 and 5.46 % FS, and the sign gain ratio is 1.046 and 0.961.
+     - serious for margin
+     - Not fixed. A servo of the PMOS branch's gain to the NMOS branch is not built.
+     - listed in signoff/pending (crossing-sign-gain rows). The crossings were not rerun on the extracted column.
