@@ -37,7 +37,9 @@ signoff: build
 	signoff run -j $(COLUMN_CORES) $(CONFIG) > $(BUILD)/signoff-column.log 2>&1 & column=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run -j $(BLOCK_CORES) $$config || status=1; done; \
 	wait $$column || status=1; \
-	cat $(BUILD)/signoff-column.log; exit $$status
+	cat $(BUILD)/signoff-column.log; \
+	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
+	exit $$status
 
 test: build unit signoff
 

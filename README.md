@@ -64,10 +64,10 @@ notes.
 | flow/ | The sequencer's OpenROAD flow script, its configuration, constraints and timing script |
 | benches/ | ngspice decks of every row, the shared harness (common.inc) and grid stimulus (grid.inc) |
 | model/ | The synapse model (synapse.py), the model bench (bench.py, decks/) and the long sweeps (sweep.py) |
-| layout/ | The KLayout script of the array, its picture script and the LU.b and wide-metal spacing check |
-| tools/ | The grid fit, the settling measurement and the netlist writer of the sequencer |
+| layout/ | One KLayout script a drawn block, the shared drawing helpers (draw.py, stack.py), the picture script and the LU.b and wide-metal spacing check |
+| tools/ | The grid fit, the settling, fold-back and wiring-balance measurements, the step bound of the flow and the netlist writer of the sequencer |
 | tests/ | pytest tests, cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | The locked limits, the configurations of the column (biaxon) and the drawn array (synarray) and the pending list |
+| signoff/ | The locked limits, the configuration of the column (biaxon) and one of each drawn block, and the pending list |
 | doc/ | Datasheet, its plots and generated tables, design review, model sweeps and design notes |
 
 ## Use
@@ -83,12 +83,15 @@ Run the whole column at the typical corner and print its figures:
 
     make typical
 
-Run the tests and the sign-off of both configurations (the test command of CI):
+Run the tests and the sign-off of every configuration in signoff/ (the test command of CI):
 
     make test
 
-The flow steps of the array have their own targets: `make layout` (build/gds/synarray.gds),
-`make drc`, `make lvs`, `make pex` and `make rules`. The sequencer has `make seqbench` and
+`make signoff` runs the column (biaxon) on all cores but two, beside the drawn blocks one after
+another on the other two, and prints the column's output last (CORES, COLUMN_CORES and BLOCK_CORES
+set the split). The layout steps of the drawn blocks have their own targets: `make layout`
+(build/gds/BLOCK.gds for each script in layout/), `make drc`, `make lvs`, `make pex`, `make rules`
+and `make picture`. The sequencer has `make seqbench` and
 `make seqflow`. `make model` runs the model bench alone at the three corners (into build/model), and
 `make sweep` runs the long sweeps on the fitted model of a run (`MODEL_RUN=build/model`, by default
 the last sign-off run) and writes doc/model_sweep.rst. `make plots` writes the datasheet's plots and
