@@ -495,6 +495,7 @@ class Row:
     stretch: bool = False
     corners: tuple = ()
     source: str = ""
+    block: str = ""
     values: dict = field(default_factory=dict)
 
 
@@ -518,7 +519,10 @@ def load_configuration(config, root):
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
     cells = set(data.get("library", {}).get("cells", [])) | {cell["name"] for cell in data.get("cell", [])}
+    library = data.get("library", {})
     drawn = [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    if "layout" in library:
+        drawn += [cell for cell in library.get("cells", []) if cell not in drawn]
     name = data.get("name", Path(config).stem)
 
     rows = []
@@ -533,6 +537,8 @@ def load_configuration(config, root):
                 source = CELL_SOURCE
             else:
                 source = f"{prefix} bench"
+            # a block's own configuration names the block beside every figure
+            block = ", ".join(drawn) if name != COLUMN and drawn and not source.startswith("extracted") else ""
             if "corners" in spec:
                 used = tuple(spec["corners"])
             elif source == CELL_SOURCE or "samples" in spec:
@@ -542,7 +548,7 @@ def load_configuration(config, root):
             rows.append(Row(
                 name=spec["name"], about=spec.get("about", ""), figure=spec["figure"], unit=spec.get("unit", ""),
                 minimum=spec.get("min"), maximum=spec.get("max"), stretch=bool(spec.get("stretch", False)),
-                corners=used, source=source))
+                corners=used, source=source, block=block))
     return name, corners, rows
 
 
@@ -708,7 +714,8 @@ def render_table(tables, corners=CORNERS):
     body = []
     for _, _, rows in tables:
         for row in rows:
-            fields = [row.about, limit_text(row), *(cell(row, corner) for corner in corners), status(row), row.source]
+            source = f"{row.source} ({row.block})" if row.block else row.source
+            fields = [row.about, limit_text(row), *(cell(row, corner) for corner in corners), status(row), source]
             body.append([f"``{row.name}``", *(escape(text) for text in fields)])
     for fields in [header, *body]:
         for index, text in enumerate(fields):

@@ -55,6 +55,20 @@ def test_deck_source_names_the_extracted_cells():
     assert plots.deck_source("demo", []) == "schematics"
 
 
+def test_block_configuration_names_its_block(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "amp.toml").write_text(
+        '[library]\ncells = ["amp"]\nlayout = "build/gds/{cell}.gds"\n\n'
+        '[[corner]]\nname = "tt"\n\n'
+        '[[bench]]\nname = "ac"\ndeck = "benches/ac.sp"\n\n'
+        '[[bench]]\nname = "rules"\ncommand = "true"\n\n'
+        '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 50\n\n'
+        '[[spec]]\nname = "ties"\nfigure = "rules.count"\nmax = 0\n')
+    _, _, rows = plots.load_configuration("signoff/amp.toml", tmp_path)
+    assert {row.name: (row.source, row.block) for row in rows} == {
+        "gain": ("extracted amp", ""), "ties": ("drawn layout", "amp")}
+
+
 def test_stretch_and_two_sided_rows():
     text, _, _ = table()
     assert cells(text, "gain_stretch")[1] == "at least 60 dB (stretch)"

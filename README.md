@@ -24,35 +24,61 @@ VREF by the replica followers in wref, so nothing depends on VT. The standing cu
 
 ## Results
 
-The synapse array (synarray) is drawn, and every bench of the column simulates its extracted netlist
-(capacitance only); the other blocks are schematics with estimated wire loads. Every row of the
-specification, with its figure at each corner, its limit and its source, is in doc/datasheet.rst,
-together with the ports, operating conditions, wake-up sequence, model parameters and plots. The
-figures below are from the `.ci/run` of commit 5ee4e3b on a clean clone (14 minutes on 8 cores), in
-which `signoff run` ended SIGNOFF PASS on both configurations.
+Every analog block is drawn by its own KLayout script from the kit's PCells and signed off on its
+own: the kit's DRC, LVS against its schematic, extraction, and its row simulated with the block
+extracted inside the schematic column. Every bench of the column (mismatch samples, wake-ups and PD
+phases included) simulates all of them extracted (capacitance only), with the sequencer as its
+synthesised standard-cell netlist and estimated wire loads between the blocks. Every row, with its
+figure at each corner, its limit and its source, is in doc/datasheet.rst, together with the ports,
+operating conditions, wake-up sequence, model parameters, layout and plots.
+
+The figures below are from the `.ci/run` of commit c509d53 on a clean clone, which took 28.7
+minutes on 8 cores (the column's spec check 1,580 s on six of them, the blocks beside it on two). In
+that run `signoff run` ended SIGNOFF PASS on all eight configurations in signoff/. The margin to
+CI's 30-minute budget is small (doc/notes/ci-time.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Multiplication error, 9 x 9 grid | 8 % FS (stretch 4) | 2.22 | 2.34 | 2.48 | extracted array |
-| Mismatch, 30 samples at 2.7 V and -20 C | 29 of 30 within 10 % FS | 30 of 30 | | | extracted array |
-| Eight synapses against eight times one | 3 % | 0.16 | | | extracted array |
-| Whole column, mixed and one-sign vectors | 8 % FS | 0.56 | 4.49 | 3.32 | extracted array |
-| READY after PD | 4.5 to 5.5 periods | 4.75 | 4.75 | 4.75 | extracted array |
-| Output settling at READY, worst of the wake-ups and seven PD phases | 1 % | 0.30 | 0.22 | 0.46 | extracted array |
-| Active 3.3 V current | 400 uA (stretch 150) | 180.5 | | | extracted array |
-| Power-down current at 85 C | 200 nA | 0.42 | | | extracted array |
-| Summing amplifier phase margin | 55 deg | 81.1 | 83.4 | 78.4 | extracted array |
-| Model against transistors, grid residuals | 1.5 % FS | 0.60 | 0.75 | 0.52 | model |
+| Multiplication error, 9 x 9 grid | 8 % FS (stretch 4) | 2.39 | 2.50 | 2.64 | extracted column |
+| Mismatch, 30 samples at 2.7 V and -20 C | 29 of 30 within 10 % FS | 30 of 30 | | | extracted column |
+| Eight synapses against eight times one | 3 % | 0.15 | | | extracted column |
+| Whole column, mixed and one-sign vectors | 8 % FS | 0.84 | 4.87 | 2.67 | extracted column |
+| READY after PD | 4.5 to 5.5 periods | 4.75 | 4.75 | 4.75 | extracted column |
+| Output settling at READY, worst of the wake-ups and seven PD phases | 1 % | 0.37 | 0.29 | 0.53 | extracted column |
+| Reference pull from PD to READY | 1 mV | 0.76 | 0.72 | 0.79 | extracted column |
+| Reversals of SUM and the activation beyond the input range | 0 | 0, 0 | 0, 0 | 0, 0 | extracted column |
+| Active 3.3 V current | 400 uA (stretch 150) | 221 | | | extracted column |
+| Power-down current at 85 C | 200 nA | 0.44 | | | extracted column |
+| Summing amplifier phase margin | 55 deg | 84.9 | 87.5 | 81.8 | extracted column |
+| Replica loop phase margin | 55 deg | 66.8 | 68.0 | 65.7 | extracted column |
+| Model against transistors, grid residuals | 1.5 % FS | 0.58 | 0.73 | 0.51 | model |
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL |
 | Sequencer setup and hold slack, slow and fast | 0 ns | 599.4, 0.101 | | | routed layout |
 | Sequencer routing and DRC violations | 0 | 0 | | | routed layout |
 
-The stretch row of 150 uA of active current is missed (printed, gating nothing). The drawn array
-measures 318.3 x 65.7 um (20,924 um2). doc/model_sweep.rst records 100,000 random weighted sums a
-corner on the fitted model. Beyond the three locked corners, the sign gain ratio misses its project
-row at the sf_cold and fs_hot crossings, and the phases bench stops at the sf_cold crossing on a
-Newton failure inside the sequencer's flip-flops. Both are listed in signoff/pending with their
-notes.
+Each drawn block, with its row held on the block alone (that block extracted, the rest of the
+column as schematics) and its size. All seven also meet the project's LU.b tie-distance and
+wide-metal spacing rows, and the array its wiring-balance rows (DP against DN 0.29 %, worst TA
+against TB 2.55 %, both within 3 %).
+
+| Block | Row on the block alone | Limit | tt | ss_cold | ff_hot | Size | Area |
+|---|---|---|---|---|---|---|---|
+| synarray | Multiplication error | 8 % FS | 2.23 | 2.36 | 2.48 | 394.5 x 22.7 um | 8,959 um2 (1,120 a synapse) |
+| sumamp | Summing loop phase margin | 55 deg | 85.4 | 88.0 | 82.2 | 68.4 x 111.7 um | 7,639 um2 |
+| act | Loop phase margin with the activation's load | 55 deg | 87.6 | 90.1 | 84.7 | 33.8 x 77.8 um | 2,633 um2 |
+| clamp | Output settled at READY | 1 % | 0.22 | 0.16 | 0.34 | 29.6 x 19.5 um | 577 um2 |
+| wref | Replica loop phase margin | 55 deg | 69.5 | 70.6 | 68.6 | 106.1 x 49.6 um | 5,266 um2 |
+| bias | Multiplication error | 8 % FS | 2.27 | 2.38 | 2.52 | 58.5 x 116.2 um | 6,790 um2 |
+| lshift | READY after PD | 4.5 to 5.5 periods | 4.75 | 4.75 | 4.75 | 18.6 x 35.6 um | 662 um2 |
+
+The analog blocks of one column take 33,850 um2 with its three level shifters, before the wiring
+between them. The stretch row of 150 uA of active current is missed (printed, gating nothing).
+Beyond the three locked corners, the sign gain ratio misses its project row at the sf_cold and
+fs_hot crossings, and the phases bench stopped at the sf_cold crossing on a Newton failure inside
+the sequencer's flip-flops; neither was rerun on the extracted column. signoff/pending lists them,
+one signoff behaviour the benches work around (a probe renamed through a net named like a cell,
+doc/notes/probe-rename.rst), and the layer (a second column with weight storage), which is not
+built yet.
 
 ## Files
 
