@@ -185,7 +185,7 @@ Review of the signed-off column and its drawn array
 
 The signed-off column was read again after a clean-clone CI run. Operating points were taken beyond
 the input range, and the drawn array's GDS and extracted netlist were measured. Runs named "CI" are
-the clean-clone `.ci/run` named at the end of doc/datasheet.rst, in which every configuration in
+the clean-clone `.ci/run` of commit c509d53 (28.7 minutes on 8 cores), in which every configuration in
 signoff/ is signed off and biaxon simulates every analog block extracted.
 
 .. list-table::
@@ -206,17 +206,17 @@ signoff/ is signed off and biaxon simulates every analog block extracted.
      - ss_cold, every weight at +400 mV, x past its range. The op-amp's 35 uA class-A pull-up ran out and SUM folded back from +1.16 V to +0.51 V. At ff_hot the activation read +0.155 V against +0.775 V saturated.
      - serious
      - The class-A source is doubled to 70 uA (14 units of the 5 uA reference) and the driver to 20u/2u, so the amplifier rails in voltage before it runs out of current (doc/notes/output-fold-back.rst).
-     - foldback bench, rows sum_monotonic and act_monotonic (zero reversals) at every corner, CI
+     - foldback bench, rows sum_monotonic and act_monotonic: zero reversals at every corner, CI
    * - E3
      - The drawn pairs had their dummies in separate islands, unequal end diffusion and opposite finger order in pairs A and B, so their edge offsets added at zero weight.
      - serious
      - Each pair is drawn as islands of 2u/4u fingers with a dummy at both ends inside the same diffusion, and both pairs of a synapse share one centroid with the same order towards DP and DN (doc/notes/layout-synarray.rst).
-     - extracted netlist: every pair finger has as = ad = 0.38 pm2; mismatch_yield on the extracted array, CI
+     - extracted netlist: every pair finger has as = ad = 0.38 pm2; mismatch_yield on the extracted column: 30 of 30 samples, CI
    * - E4
      - DP carried 230 fF of wiring and DN 296 fF, TB 30 % more than TA, and VREF and VBN2 coupled to one bus each.
      - serious
      - DP, DN and VREF run on Metal4 over the pairs between VSS shields, in the order VSS DN VSS DP VSS DN VSS DP VSS. The block maps onto itself with TA and TB swapped.
-     - balance bench (tools/capbalance.py): rows bus_balance (0.31 %) and tail_balance (2.55 %) within 3 %, synarray in CI
+     - balance bench (tools/capbalance.py): rows bus_balance (0.29 %) and tail_balance (2.55 %) within 3 %, synarray in CI
    * - E5
      - The summer's groups had no end dummies and unbalanced drain direction, and SUMN coupled 16.5 fF to NB.
      - minor

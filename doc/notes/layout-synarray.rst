@@ -11,10 +11,10 @@ middle. DP, DN and VREF run on Metal4 over the pairs as VSS, DN, VSS, DP, VSS, D
 the Metal5 straps at the slice edges tie the shields down. The summer draws each matched group as a
 cross-quad of islands in two rows.
 
-| Figure (extracted array) | Value |
+| Figure (extracted array, CI run of commit c509d53) | Value |
 |---|---|
 | Bounding box | 394.5 x 22.7 um, 8,959 um2 (1,120 um2 a synapse) |
-| DP against DN wiring | 0.31 % |
+| DP against DN wiring | 0.29 % (0.31 % in the first signed-off run of the redrawn array) |
 | TA against TB wiring, worst synapse | 2.55 % |
 | Pair fingers, as and ad | 0.38 pm2 each, VIN and VREF, pair A and pair B |
 
