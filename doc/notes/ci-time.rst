@@ -22,5 +22,6 @@ Fix
   other weight sign and 4 us of sleep. In the CI run above the settling error followed the weight
   sign and not that history (tt: 0.246 % at +FS from the parked state against 0.226 and 0.223 %
   after a sleep; 0.362 to 0.365 % at -FS). Run alone at tt, episodes 2 and 3 give 0.374 and
-  0.372 % against 0.362 and 0.357 % with history (signoff sim ... phases --at episode=2,3). The
+  0.372 % against 0.362 and 0.357 % with history (`signoff sim signoff/biaxon.toml phases --corner tt --at episode=2,3` on the tree committed as
+  c509d53). The
   wakeup bench keeps four wake-ups that follow a short sleep with another weight.

@@ -9,7 +9,7 @@ their own passed. The hang is rare, and its cause inside ABC was not found.
 Fix
   flow/seq_flow.sh now runs the flow one step at a time (synth, floorplan, place, cts, route,
   finish), each through tools/bounded.sh with a bound of 300 s (FLOW_STEP_SECONDS). The whole flow
-  takes about 65 s here. A step that passes its bound is stopped with its whole process group, so yosys-abc
+  takes about 65 s here (flow/seq_flow.sh run alone on commit 7c70afe). A step that passes its bound is stopped with its whole process group, so yosys-abc
   goes with yosys, its half-written results are cleared by the flow's own clean_STEP target, and it
   is run once more. The script prints "bounded: flow step synth hung for 300 s and was stopped,
   rerunning it once", and a second hang fails the bench plainly. The synthesis that writes the

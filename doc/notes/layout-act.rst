@@ -27,5 +27,6 @@ Width of the split pair
   A first cut drew ABBA over BAAB with 2 um fingers, which LVS read as W = 8u for each device. With
   halves of 2 um a device has exactly two of them, so the quad is AB over BA.
 
-The extracted block gives the summing loop a phase margin of 87.6 deg at tt, 90.0 deg at ss_cold
-and 84.6 deg at ff_hot (worst weight case of each corner).
+The extracted block gives the summing loop a phase margin of 87.6 deg at tt, 90.1 deg at ss_cold
+and 84.7 deg at ff_hot (worst weight case of each corner, signoff/act.toml in the CI run of commit
+c509d53).

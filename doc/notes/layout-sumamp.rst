@@ -41,6 +41,7 @@ Well tap inside ThickGateOx (NW.e1)
   pair well is drawn over the whole pair including its tap, which the tap's length matches.
 
 The extracted block gives the summing loop a phase margin of 85.3 deg at tt, 88.0 deg at ss_cold and
-82.2 deg at ff_hot (worst weight case of each corner). The planted fault
-tests/faults/miller_on_mirror_diode.patch moves RZ to D2 in both the schematic and the drawing, and
-takes the margin at tt to -4.6 deg.
+82.2 deg at ff_hot (worst weight case of each corner, signoff/sumamp.toml in the CI run of commit
+c509d53). The planted fault tests/faults/miller_on_mirror_diode.patch moves RZ to D2 in both the
+schematic and the drawing. In the faults check of biaxon in the same run, with the whole column
+extracted, it takes the margin to -7.7 deg at tt, -10.4 deg at ss_cold and -4.4 deg at ff_hot.

@@ -45,3 +45,5 @@ device shared the centroid, but TA owned both row ends and their dummies, and th
 TA 8.9 fF of wiring against 0.7 fF for TB. The two-island rows fixed the structure and left TA 12.7 %
 heavier, because the gate bar of mirror A ran to the left edge and that of mirror B to the right, so
 they passed different numbers of TA and TB dummy ties. Both bars now run the full slice width.
+The 8.9 and 0.7 fF and the 12.7 % come from balance runs (tools/capbalance.py on signoff's
+extraction) of those drafts, which were not committed.

@@ -19,7 +19,7 @@ Fix
   and foldback) name the clamp nets cl and clb, so no token of an instance line equals a cell's
   name. The probes stay xc.xr.drn and xc.xr.drp. With the whole column extracted, the replica bench
   at tt gives a phase margin of 66.8 to 77.8 deg and a drain margin of at least 568 mV, and runs in
-  97 s (signoff sim of the bench alone). The linearity bench had met the same renaming on its
+  97 s (`signoff sim signoff/biaxon.toml replica --corner tt` on the tree committed as 1e7fd83). The linearity bench had met the same renaming on its
   probes inside the array (xc.xa.lp became xc.xa_lp), through the core's line in benches/grid.inc,
-  and now gives 2.39 % FS at tt. The rule in signoff is listed in signoff/pending as a tool row,
+  and now gives 2.39 % FS at tt (the same command for linearity). The rule in signoff is listed in signoff/pending as a tool row,
   since signoff is not the project's to change.

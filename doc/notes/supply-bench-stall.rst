@@ -2,7 +2,7 @@ Supply bench stalled on the extracted column
 ============================================
 
 With every analog block extracted, the supply bench at tt (27 C) had not finished after signoff's
-30 minutes, while its 85 C run took 3.5 minutes and the schematic column 5 minutes for both.
+30 minutes (`signoff sim signoff/biaxon.toml supply --corner tt` on commit b721335), while its 85 C run took 3.5 minutes and the schematic column 5 minutes for both.
 
 Cause
   The bench took its current averages as `.meas tran ipd_na avg par('-1e9*i(VDD)')`. ngspice turns
@@ -17,5 +17,5 @@ Fix
   The bench averages i(VDD) and i(VDDL) themselves and scales the averages in `.meas ... param=`,
   which is evaluated after the run. The figures are the same to the last printed digit at 85 C
   (0.44458 nA in power-down, 193.42 and 208.95 uA active), and both runs at tt take 2.5 minutes
-  (signoff sim of the bench alone, two cores). mac keeps its par('v(sum)-v(vref)') measures, which
+  (the same command with two cores, on the tree committed as dd46fd4). mac keeps its par('v(sum)-v(vref)') measures, which
   only subtract two node voltages.
