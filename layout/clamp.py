@@ -6,8 +6,6 @@ OUT = globals().get("out", "build/gds/clamp.gds")
 HEAD_CONTACT = 0.30
 HEAD_END = 0.53
 H = draw.PAD / 2
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 canvas = draw.Canvas("clamp")
 tracks = {}
@@ -86,9 +84,7 @@ cap_y = middle_y["SUM"] - CAP / 2
 canvas.place(canvas.pcell("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u"), cap_x, cap_y)
 land_x = cap_x - 2.4
 sum_y = middle_y["SUM"]
-canvas.via(land_x, sum_y, 2, 5, pad=0.62)
-canvas.rect(TOPVIA1, land_x - 0.21, sum_y - 0.21, land_x + 0.21, sum_y + 0.21)
-canvas.rect(TOPMETAL1, land_x - 0.82, sum_y - 0.82, cap_x + 1.0, sum_y + 0.82)
+canvas.top_plate(land_x, sum_y, cap_x + 1.0)
 run("SUM", sum_y, land_x)
 
 tap_right = cap_x + CAP + 0.6

@@ -25,6 +25,8 @@ VIAS = [VIA1, VIA2, VIA3, VIA4]
 # diffusion, and LVS then loses every resistor and gate, so nofill_holed draws them with holes
 # round the poly.
 NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23)]
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 FRONT_NOFILL = [(1, 23), (5, 23)]
 
 PAD = 0.29   # via pad on either metal; smaller pads break V1.c and V1.c1
@@ -85,6 +87,13 @@ class Canvas:
             self.rect(METALS[level - 1], x - h, y - h, x + h, y + h)
         for level in range(low, high):
             self.rect(VIAS[level - 1], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    def top_plate(self, x, y, right):
+        """Landing for a cmim top plate: a via stack from Metal2 up to TopMetal1 at (x, y), and a
+        TopMetal1 strap from it to x = right over the plate."""
+        self.via(x, y, 2, 5, pad=0.62)
+        self.rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.rect(TOPMETAL1, x - 0.82, y - 0.82, right, y + 0.82)
 
     def nofill(self, x1, y1, x2, y2):
         for spec in NOFILL:

@@ -16,8 +16,6 @@ COLUMN_PITCH = 0.8
 RES_PITCH = 1.36
 RES_WIDE_PITCH = 1.9
 POLYRES = (128, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 canvas = draw.Canvas("sumamp")
 tracks = {}      # (channel, net) -> [y, x1, x2]
@@ -183,9 +181,7 @@ cap_y = res_channel["CZ"] - 1.5
 canvas.place(canvas.pcell("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u"), cap_x, cap_y)
 land_x = cap_x - 2.4
 cz_y = res_channel["CZ"]
-canvas.via(land_x, cz_y, 2, 5, pad=0.62)
-canvas.rect(TOPVIA1, land_x - 0.21, cz_y - 0.21, land_x + 0.21, cz_y + 0.21)
-canvas.rect(TOPMETAL1, land_x - 0.82, cz_y - 0.82, cap_x + 2.0, cz_y + 0.82)
+canvas.top_plate(land_x, cz_y, cap_x + 2.0)
 track("res", "CZ", cz_y, land_x)
 
 # dummy segments to the substrate strips below and above
