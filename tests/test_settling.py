@@ -470,3 +470,27 @@ def test_script_span_with_early_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "--early and --span" in result.stderr
+
+
+def test_settle_margin_admits_a_late_ready():
+    record = wake_record(THREE_WAKES[:1], cycles=5.25, length=150e-9)
+    with pytest.raises(DataError, match="less than 3 times"):
+        measure_wakeup(record.data, ["full"])
+    period, episodes = measure_wakeup(record.data, ["full"], margin=2.5)
+    assert episodes[0].ready_cycles == pytest.approx(5.25, rel=1e-6)
+
+
+def test_settle_margin_not_above_one_fails():
+    record = wake_record(THREE_WAKES[:1])
+    with pytest.raises(DataError, match="must be above 1"):
+        measure_wakeup(record.data, ["full"], margin=1.0)
+
+
+def test_script_reads_the_named_file(tmp_path):
+    (tmp_path / "wake_b.txt").write_text((CASE / "wake.txt").read_text())
+    result = run_script("--roles", CASE_ROLES, "--dir", str(tmp_path), "--file", "wake_b.txt")
+    assert result.returncode == 0, result.stderr
+    check_output(result.stdout)
+    missing = run_script("--roles", CASE_ROLES, "--dir", str(tmp_path))
+    assert missing.returncode != 0
+    assert "wake.txt" in missing.stderr

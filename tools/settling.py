@@ -100,7 +100,7 @@ def excursion(time, values, floor, ceiling, start, end):
     return float(np.max(np.maximum(0.0, np.maximum(values - ceiling, floor - values))))
 
 
-def measure_episode(number, role, data, t_fall, t_end, period, level):
+def measure_episode(number, role, data, t_fall, t_end, period, level, margin=SETTLE_MARGIN):
     time, ready = data["time"], data["ready"]
     where = f"episode {number} ({role})"
 
@@ -113,9 +113,9 @@ def measure_episode(number, role, data, t_fall, t_end, period, level):
         raise DataError(f"{where}: READY never rises between {t_fall * 1e9:.6g} and {t_end * 1e9:.6g} ns")
     t_ready = float(rises[0])
     delay = t_ready - t_fall
-    if t_end - t_fall < SETTLE_MARGIN * delay:
+    if t_end - t_fall < margin * delay:
         raise DataError(
-            f"{where}: lasts {(t_end - t_fall) * 1e9:.6g} ns, less than {SETTLE_MARGIN} times "
+            f"{where}: lasts {(t_end - t_fall) * 1e9:.6g} ns, less than {margin:g} times "
             f"READY's delay of {delay * 1e9:.6g} ns, so the final value is not final")
 
     # final values
@@ -139,7 +139,7 @@ def measure_episode(number, role, data, t_fall, t_end, period, level):
     )
 
 
-def measure_wakeup(data, roles, vlogic=None):
+def measure_wakeup(data, roles, vlogic=None, margin=SETTLE_MARGIN):
     """Clock period and measured episodes of a wake-up record (columns as in COLUMNS)."""
     time = data["time"]
     if len(time) < 2:
@@ -163,7 +163,9 @@ def measure_wakeup(data, roles, vlogic=None):
         raise DataError("PD never falls, so the record holds no wake-up")
     if len(roles) != len(spans):
         raise DataError(f"{len(roles)} roles given for {len(spans)} episodes")
-    episodes = [measure_episode(number, role, data, t_fall, t_end, period, level)
+    if not margin > 1:
+        raise DataError(f"settle margin {margin:g} must be above 1, or the final value is taken before READY")
+    episodes = [measure_episode(number, role, data, t_fall, t_end, period, level, margin)
                 for number, (role, (t_fall, t_end)) in enumerate(zip(roles, spans), start=1)]
 
     # full scale from the full-scale vectors
@@ -205,6 +207,10 @@ def main(argv=None):
     parser.add_argument("--roles", required=True, help="one role per episode, comma separated: full, own or zero")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vlogic", type=float, help="logic supply in V (default: the maximum of pd)")
+    parser.add_argument("--file", default=WAKE_FILE, help=f"record in the run folder (default: {WAKE_FILE})")
+    parser.add_argument("--settle-margin", type=float, default=SETTLE_MARGIN,
+                        help="least length of an episode in READY delays, so its end is final "
+                        f"(default {SETTLE_MARGIN}; a wake-up whose READY waits for the weight refresh takes less)")
     parser.add_argument("--early", default="", help="episodes (from 1) whose PD fell just before a clock edge; "
                         "their READY delay is printed as ready_cycles_early")
     parser.add_argument("--span", action="store_true", help="print the earliest and latest READY delay of the record "
@@ -222,10 +228,10 @@ def main(argv=None):
             raise DataError(f"bad arguments: --early names an episode outside 1..{len(roles)}")
         if early and arguments.span:
             raise DataError("bad arguments: --early and --span both name the READY delays")
-        path = run_folder(arguments.dir) / WAKE_FILE
+        path = run_folder(arguments.dir) / arguments.file
         data = read_columns(path, COLUMNS, min_rows=2)
         try:
-            period, episodes = measure_wakeup(data, roles, arguments.vlogic)
+            period, episodes = measure_wakeup(data, roles, arguments.vlogic, arguments.settle_margin)
         except DataError as error:
             error.path = path
             raise
