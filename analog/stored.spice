@@ -22,41 +22,41 @@ XLD4 DL4 DLB4 D4 DB4 VDD VSS lshift
 XLD5 DL5 DLB5 D5 DB5 VDD VSS lshift
 XLD6 DL6 DLB6 D6 DB6 VDD VSS lshift
 
-* write strobes to 3.3 V
-XLS0 WSL0 WSLB0 WS0 WSB0 VDD VSS lshift
-XLS1 WSL1 WSLB1 WS1 WSB1 VDD VSS lshift
-XLS2 WSL2 WSLB2 WS2 WSB2 VDD VSS lshift
-XLS3 WSL3 WSLB3 WS3 WSB3 VDD VSS lshift
-XLS4 WSL4 WSLB4 WS4 WSB4 VDD VSS lshift
-XLS5 WSL5 WSLB5 WS5 WSB5 VDD VSS lshift
-XLS6 WSL6 WSLB6 WS6 WSB6 VDD VSS lshift
-XLS7 WSL7 WSLB7 WS7 WSB7 VDD VSS lshift
-XLS8 WSL8 WSLB8 WS8 WSB8 VDD VSS lshift
-XLS9 WSL9 WSLB9 WS9 WSB9 VDD VSS lshift
-XLS10 WSL10 WSLB10 WS10 WSB10 VDD VSS lshift
-XLS11 WSL11 WSLB11 WS11 WSB11 VDD VSS lshift
-XLS12 WSL12 WSLB12 WS12 WSB12 VDD VSS lshift
-XLS13 WSL13 WSLB13 WS13 WSB13 VDD VSS lshift
-XLS14 WSL14 WSLB14 WS14 WSB14 VDD VSS lshift
-XLS15 WSL15 WSLB15 WS15 WSB15 VDD VSS lshift
+* write strobes to 3.3 V; each cell makes its own complement, so OUTB is left unloaded
+XLS0 WSL0 WSLB0 WS0 WSX0 VDD VSS lshift
+XLS1 WSL1 WSLB1 WS1 WSX1 VDD VSS lshift
+XLS2 WSL2 WSLB2 WS2 WSX2 VDD VSS lshift
+XLS3 WSL3 WSLB3 WS3 WSX3 VDD VSS lshift
+XLS4 WSL4 WSLB4 WS4 WSX4 VDD VSS lshift
+XLS5 WSL5 WSLB5 WS5 WSX5 VDD VSS lshift
+XLS6 WSL6 WSLB6 WS6 WSX6 VDD VSS lshift
+XLS7 WSL7 WSLB7 WS7 WSX7 VDD VSS lshift
+XLS8 WSL8 WSLB8 WS8 WSX8 VDD VSS lshift
+XLS9 WSL9 WSLB9 WS9 WSX9 VDD VSS lshift
+XLS10 WSL10 WSLB10 WS10 WSX10 VDD VSS lshift
+XLS11 WSL11 WSLB11 WS11 WSX11 VDD VSS lshift
+XLS12 WSL12 WSLB12 WS12 WSX12 VDD VSS lshift
+XLS13 WSL13 WSLB13 WS13 WSX13 VDD VSS lshift
+XLS14 WSL14 WSLB14 WS14 WSX14 VDD VSS lshift
+XLS15 WSL15 WSLB15 WS15 WSX15 VDD VSS lshift
 
 * storage cells, column A then column B
-XW0 WL VW0 VREF WS0 WSB0 VDD VSS wcell
-XW1 WL VW1 VREF WS1 WSB1 VDD VSS wcell
-XW2 WL VW2 VREF WS2 WSB2 VDD VSS wcell
-XW3 WL VW3 VREF WS3 WSB3 VDD VSS wcell
-XW4 WL VW4 VREF WS4 WSB4 VDD VSS wcell
-XW5 WL VW5 VREF WS5 WSB5 VDD VSS wcell
-XW6 WL VW6 VREF WS6 WSB6 VDD VSS wcell
-XW7 WL VW7 VREF WS7 WSB7 VDD VSS wcell
-XW8 WL VW8 VREF WS8 WSB8 VDD VSS wcell
-XW9 WL VW9 VREF WS9 WSB9 VDD VSS wcell
-XW10 WL VW10 VREF WS10 WSB10 VDD VSS wcell
-XW11 WL VW11 VREF WS11 WSB11 VDD VSS wcell
-XW12 WL VW12 VREF WS12 WSB12 VDD VSS wcell
-XW13 WL VW13 VREF WS13 WSB13 VDD VSS wcell
-XW14 WL VW14 VREF WS14 WSB14 VDD VSS wcell
-XW15 WL VW15 VREF WS15 WSB15 VDD VSS wcell
+XW0 WL VW0 VREF WS0 VDD VSS wcell
+XW1 WL VW1 VREF WS1 VDD VSS wcell
+XW2 WL VW2 VREF WS2 VDD VSS wcell
+XW3 WL VW3 VREF WS3 VDD VSS wcell
+XW4 WL VW4 VREF WS4 VDD VSS wcell
+XW5 WL VW5 VREF WS5 VDD VSS wcell
+XW6 WL VW6 VREF WS6 VDD VSS wcell
+XW7 WL VW7 VREF WS7 VDD VSS wcell
+XW8 WL VW8 VREF WS8 VDD VSS wcell
+XW9 WL VW9 VREF WS9 VDD VSS wcell
+XW10 WL VW10 VREF WS10 VDD VSS wcell
+XW11 WL VW11 VREF WS11 VDD VSS wcell
+XW12 WL VW12 VREF WS12 VDD VSS wcell
+XW13 WL VW13 VREF WS13 VDD VSS wcell
+XW14 WL VW14 VREF WS14 VDD VSS wcell
+XW15 WL VW15 VREF WS15 VDD VSS wcell
 
 * wire loads: the write line runs past both columns, each VW from its cell to its synapse
 XCPWL WL VSS cparasitic c=200f
@@ -80,5 +80,5 @@ XCPW15 VW15 VSS cparasitic c=20f
 
 * DAC and write buffer
 XDAC VDD VSS VREF NB PB D0 DB0 D1 DB1 D2 DB2 D3 DB3 D4 DB4 D5 DB5 D6 DB6 TAP wdac
-XBUF VDD VSS TAP WL VREF NB PB EN ENB wbuf
+XBUF VDD VSS TAP WL WL VREF NB PB EN ENB wbuf
 .ends stored

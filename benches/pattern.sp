@@ -2,6 +2,7 @@
 .include ../analog/stored.spice
 .include common.inc
 .include logic.inc
+.include cells.inc
 .include pattern_writes.inc
 
 * power-down falls a quarter period after the first rising edge, so the refresh runs from edge 4 on
@@ -33,7 +34,7 @@ XST vdd 0 vddl vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 clk pd rst we 
 
 .control
 save v(clk) v(vref) v(xst.tap) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(xst.ws0) v(xst.ws1) v(xst.ws2) v(xst.ws3) v(xst.ws4) v(xst.ws5) v(xst.ws6) v(xst.ws7) v(xst.ws8) v(xst.ws9) v(xst.ws10) v(xst.ws11) v(xst.ws12) v(xst.ws13) v(xst.ws14) v(xst.ws15) v(xst.vw0) v(xst.vw1) v(xst.vw2) v(xst.vw3) v(xst.vw4) v(xst.vw5) v(xst.vw6) v(xst.vw7) v(xst.vw8) v(xst.vw9) v(xst.vw10) v(xst.vw11) v(xst.vw12) v(xst.vw13) v(xst.vw14) v(xst.vw15)
-tran 10n 34.6u
+tran 10n 35.2u
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

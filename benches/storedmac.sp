@@ -2,6 +2,7 @@
 .include ../analog/stored.spice
 .include common.inc
 .include logic.inc
+.include cells.inc
 .include storedmac_writes.inc
 
 * the codes are written in power-down, which falls a quarter period after edge 17
@@ -9,22 +10,22 @@ VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0)
 RPD pds pd 100
 CPD pd 0 1p
 
-* shared inputs through 1 kohm, four vectors of three periods each from READY on
-VX0 xs0 mid pwl(0 0.1 39u 0.1 39.02u 0.1 42u 0.1 42.02u -0.1 45u -0.1 45.02u -0.1)
+* shared inputs through 1 kohm, four vectors of two periods each from READY on
+VX0 xs0 mid pwl(0 0.1 38u 0.1 38.02u 0.1 40u 0.1 40.02u -0.1 42u -0.1 42.02u -0.1)
 RI0 xs0 vin0 1k
-VX1 xs1 mid pwl(0 0.1 39u 0.1 39.02u 0.08 42u 0.08 42.02u 0.05 45u 0.05 45.02u -0.1)
+VX1 xs1 mid pwl(0 0.1 38u 0.1 38.02u 0.08 40u 0.08 40.02u 0.05 42u 0.05 42.02u -0.1)
 RI1 xs1 vin1 1k
-VX2 xs2 mid pwl(0 0.1 39u 0.1 39.02u -0.06 42u -0.06 42.02u 0.1 45u 0.1 45.02u -0.1)
+VX2 xs2 mid pwl(0 0.1 38u 0.1 38.02u -0.06 40u -0.06 40.02u 0.1 42u 0.1 42.02u -0.1)
 RI2 xs2 vin2 1k
-VX3 xs3 mid pwl(0 0.1 39u 0.1 39.02u 0.1 42u 0.1 42.02u -0.07 45u -0.07 45.02u -0.1)
+VX3 xs3 mid pwl(0 0.1 38u 0.1 38.02u 0.1 40u 0.1 40.02u -0.07 42u -0.07 42.02u -0.1)
 RI3 xs3 vin3 1k
-VX4 xs4 mid pwl(0 0.1 39u 0.1 39.02u -0.04 42u -0.04 42.02u 0.03 45u 0.03 45.02u -0.1)
+VX4 xs4 mid pwl(0 0.1 38u 0.1 38.02u -0.04 40u -0.04 40.02u 0.03 42u 0.03 42.02u -0.1)
 RI4 xs4 vin4 1k
-VX5 xs5 mid pwl(0 0.1 39u 0.1 39.02u 0.02 42u 0.02 42.02u -0.09 45u -0.09 45.02u -0.1)
+VX5 xs5 mid pwl(0 0.1 38u 0.1 38.02u 0.02 40u 0.02 40.02u -0.09 42u -0.09 42.02u -0.1)
 RI5 xs5 vin5 1k
-VX6 xs6 mid pwl(0 0.1 39u 0.1 39.02u 0.09 42u 0.09 42.02u 0.06 45u 0.06 45.02u -0.1)
+VX6 xs6 mid pwl(0 0.1 38u 0.1 38.02u 0.09 40u 0.09 40.02u 0.06 42u 0.06 42.02u -0.1)
 RI6 xs6 vin6 1k
-VX7 xs7 mid pwl(0 0.1 39u 0.1 39.02u -0.1 42u -0.1 42.02u 0.1 45u 0.1 45.02u -0.1)
+VX7 xs7 mid pwl(0 0.1 38u 0.1 38.02u -0.1 40u -0.1 40.02u 0.1 42u 0.1 42.02u -0.1)
 RI7 xs7 vin7 1k
 
 CRD0 rdata0 0 20f
@@ -39,15 +40,15 @@ XST vdd 0 vddl vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 clk pd rst we 
 
 * Column A holds the top code on every synapse and gives full scale. Column B's mixed codes are
 * judged against column A's full scale too, so any gain difference between the columns counts as error.
-.tran 10n 48u
-.meas tran va0 avg par('v(suma)-v(vref)') from=38u to=39u
-.meas tran va1 avg par('v(suma)-v(vref)') from=41u to=42u
-.meas tran va2 avg par('v(suma)-v(vref)') from=44u to=45u
-.meas tran va3 avg par('v(suma)-v(vref)') from=47u to=48u
-.meas tran vb0 avg par('v(sumb)-v(vref)') from=38u to=39u
-.meas tran vb1 avg par('v(sumb)-v(vref)') from=41u to=42u
-.meas tran vb2 avg par('v(sumb)-v(vref)') from=44u to=45u
-.meas tran vb3 avg par('v(sumb)-v(vref)') from=47u to=48u
+.tran 10n 44u
+.meas tran va0 avg par('v(suma)-v(vref)') from=37u to=38u
+.meas tran va1 avg par('v(suma)-v(vref)') from=39u to=40u
+.meas tran va2 avg par('v(suma)-v(vref)') from=41u to=42u
+.meas tran va3 avg par('v(suma)-v(vref)') from=43u to=44u
+.meas tran vb0 avg par('v(sumb)-v(vref)') from=37u to=38u
+.meas tran vb1 avg par('v(sumb)-v(vref)') from=39u to=40u
+.meas tran vb2 avg par('v(sumb)-v(vref)') from=41u to=42u
+.meas tran vb3 avg par('v(sumb)-v(vref)') from=43u to=44u
 .meas tran error_a1_pct param='100*abs(va1-va0*sa1/sa0)/abs(va0)'
 .meas tran error_a2_pct param='100*abs(va2-va0*sa2/sa0)/abs(va0)'
 .meas tran error_a3_pct param='100*abs(va3-va0*sa3/sa0)/abs(va0)'

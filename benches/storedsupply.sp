@@ -1,11 +1,27 @@
-* biaxon stored supply current: power-down at 85 C while the codes are written, then active at full scale
+* biaxon stored supply current: the layer and its storage in power-down, the clock running
 .include ../analog/stored.spice
 .include common.inc
 .include logic.inc
-.include storedwake_writes.inc
+.include cells.inc
 
-* Column A holds +63 and column B -63, written in power-down; PD falls a quarter period after edge 17
-VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0)
+* reset for the first period, then the write port idle; PD stays high
+VRST rsts 0 pwl(0 {vdd_logic} 1.25u {vdd_logic} 1.252u 0)
+RRST rsts rst 100
+CRST rst 0 1p
+VIDLE idle 0 0
+RWE idle we 100
+RWADDR3 idle waddr3 100
+RWADDR2 idle waddr2 100
+RWADDR1 idle waddr1 100
+RWADDR0 idle waddr0 100
+RWDATA6 idle wdata6 100
+RWDATA5 idle wdata5 100
+RWDATA4 idle wdata4 100
+RWDATA3 idle wdata3 100
+RWDATA2 idle wdata2 100
+RWDATA1 idle wdata1 100
+RWDATA0 idle wdata0 100
+VPD pds 0 {vdd_logic}
 RPD pds pd 100
 CPD pd 0 1p
 
@@ -31,11 +47,8 @@ CRD6 rdata6 0 20f
 XST vdd 0 vddl vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 clk pd rst we waddr3 waddr2 waddr1 waddr0 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 ready suma actpa actna sumb actpb actnb stored
 
 * averages over whole clock periods, scaled after the run (doc/notes/supply-bench-stall.rst)
-.tran 10n 40u
-.meas tran ivdd_pd avg i(VDD) from=4u to=17u
-.meas tran ivddl_pd avg i(VDDL) from=4u to=17u
-.meas tran ivdd_active avg i(VDD) from=37u to=40u
+.tran 10n 10u
+.meas tran ivdd_pd avg i(VDD) from=3u to=10u
+.meas tran ivddl_pd avg i(VDDL) from=3u to=10u
 .meas tran ipd_na param='-1e9*ivdd_pd'
 .meas tran ipd_logic_na param='-1e9*ivddl_pd'
-.meas tran iactive_ua param='-1e6*ivdd_active'
-.meas tran t_ready when v(ready)='vdd_logic/2' rise=1

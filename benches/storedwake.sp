@@ -2,11 +2,12 @@
 .include ../analog/stored.spice
 .include common.inc
 .include logic.inc
+.include cells.inc
 .include storedwake_writes.inc
 
 * Column A holds +63 and column B -63. PD falls a quarter period after edge 17, rises for a 4 us
-* sleep at 42.25 us, and falls again a quarter period after an edge
-VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0 42.25u 0 42.252u {vdd_logic} 46.25u {vdd_logic} 46.252u 0)
+* sleep at 39.25 us, and falls again a quarter period after an edge
+VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0 39.25u 0 39.252u {vdd_logic} 43.25u {vdd_logic} 43.252u 0)
 RPD pds pd 100
 CPD pd 0 1p
 
@@ -33,7 +34,7 @@ XST vdd 0 vddl vref ibias vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 clk pd rst we 
 
 .control
 save v(pd) v(clk) v(ready) v(suma) v(sumb) v(vref) v(actpa) v(actna) v(actpb) v(actnb)
-tran 10n 56.25u
+tran 10n 50.25u
 set wr_singlescale
 set wr_vecnames
 let pd = v(pd)

@@ -237,3 +237,48 @@ signoff/ is signed off and biaxon simulates every analog block extracted.
      - serious for margin
      - Not fixed. A servo of the PMOS branch's gain to the NMOS branch is not built.
      - listed in signoff/pending (crossing-sign-gain rows). The crossings were not rerun on the extracted column.
+
+Review of the second column and weight storage plan
+---------------------------------------------------
+
+The plan's sections on the second column and the weight storage were reviewed by reading and hand
+arithmetic before the layer was built. The layer then ran at the typical corner as first-cut
+transistors, with every bench in place. Runs named "CI" are the clean-clone `.ci/run` of the commit
+that the README names for the layer, in which signoff/layer.toml runs every bench of the layer at
+every corner. The storage blocks (wcell, wdac, wbuf) are schematics there, and the column's blocks are
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The string's LSB is I x R and follows rppd, so an LSB of 6.25 mV at tt put the end codes at -440 and +433 mV at wcs, past the weight range, and codes -64 to +63 added a sign skew.
+     - serious
+     - Codes -63 to +63 (-64 is stored as -63). The string current is copied from IBIAS, and its segments are sized for 5.77 mV at tt, so the top code reaches 400 mV at wcs. Full scale of the stored mode is the output at the top code.
+     - dac bench at every corner (lsb_mv, top_mv, bottom_mv); pattern and storedmac, CI
+   * - W2
+     - First wake after power-up with every code at +63. A refresh pass takes 16 periods and READY came at 5, so several cells were still at VREF and SUM was far short.
+     - serious
+     - wctl keeps a valid flag that reset, a write, a sleep longer than the hold time and a strobe cut short by power-down clear, and one complete pass of 16 strobes sets. READY of the stored mode is the sequencer's READY and valid.
+     - wctlbench (reference model, passes and expiries); storedwake from power-up and from a 4 us sleep, CI
+   * - W3
+     - A shared replica loop takes about 0.15 us to take up a 13 uA step of one column's converter current, and the other column's tails sag meanwhile.
+     - serious
+     - Each column keeps its own wref. bias is shared, and biasb gives the second column its own amplifier and activation currents and its own precharge levels.
+     - crosstalk bench (rows crosstalk_step and crosstalk_settled), CI
+   * - W4
+     - A droop of 1 mV a pass allows 62 pA, and real leakage of a few pA cannot be resolved by a transient.
+     - serious
+     - Leakage budget of 3.5 pA a cell at 85 C on fast process, measured by an operating point of the parked cell with its write line held by the parked buffer. The plan's drift figure was off by a factor of a thousand (0.7 mV in 100 us, not 100 ms), so the sleep timer of wctl expires after 128 periods and a longer sleep needs a refresh pass before READY (doc/notes/hold-time.rst).
+     - leakage bench at ff_hot (row cell_leakage), CI
+   * - W5
+     - A register file of flip-flops made the layer about 6,700 devices and a wake-up about 90 minutes a corner.
+     - serious
+     - The register file is 112 latches with no reset transistor (reset opens every word with zero data), and the read port shares the refresh multiplexer, so wctl is 353 cells. Every stored bench starts its cells at VREF by an initial condition, which is also the state after power-up, and writes its codes through the port. The CI time is in the README.
+     - CI time; wctl cell count from `make wctl`

@@ -1,6 +1,9 @@
-# Sequencer place and route (stock OpenROAD flow)
+# Sequencer and weight controller place and route (stock OpenROAD flow)
 
-.PHONY: seqflow
+.PHONY: seqflow wctlflow
 
 seqflow:
-	sh flow/seq_flow.sh
+	sh flow/run_flow.sh seq
+
+wctlflow:
+	sh flow/run_flow.sh wctl

@@ -12,7 +12,7 @@ export SDC_FILE = $(SEQ_FLOW_DIR)/seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The SDC is read again after the tree is built, when SDC_FILE is no longer set
-export SEQ_SDC = $(SEQ_FLOW_DIR)/seq.sdc
+export FLOW_SDC = $(SEQ_FLOW_DIR)/seq.sdc
 
 # corners
 export CORNERS = slow fast
@@ -26,7 +26,7 @@ export DIE_AREA = 0 0 89.76 94.5
 export CORE_AREA = 17.76 18.9 72.0 75.6
 export IO_CONSTRAINTS = $(SEQ_FLOW_DIR)/io.tcl
 
-# The platform's tracks miss the cell grid. seq_flow.sh writes both hooks
+# The platform's tracks miss the cell grid. run_flow.sh writes both hooks
 # into the work folder.
 export MAKE_TRACKS = $(WORK_HOME)/hooks/tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/hooks/fastroute.tcl

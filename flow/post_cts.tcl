@@ -3,7 +3,7 @@
 # The SDC sets its port delays from the tree's mean clock arrival, which is
 # only known now, so it is read again before repair.
 set ::clock_tree_built 1
-source $::env(SEQ_SDC)
+source $::env(FLOW_SDC)
 
 repair_timing_helper
 detailed_placement

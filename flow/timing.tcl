@@ -1,7 +1,7 @@
-# Slacks and routing violations of the routed sequencer
+# Slacks and routing violations of a routed block
 
-set results $::env(SEQ_RESULTS)
-set libs $::env(SEQ_LIBS)
+set results $::env(FLOW_RESULTS)
+set libs $::env(FLOW_LIBS)
 
 foreach name {6_final.odb 6_final.sdc 6_final.spef} {
   if {![file exists $results/$name]} { error "missing $results/$name" }

@@ -4,3 +4,10 @@
 
 seqbench:
 	sh tb/seqbench.sh
+
+# Weight controller testbench (Icarus)
+
+.PHONY: wctlbench
+
+wctlbench:
+	sh tb/wctlbench.sh

@@ -11,7 +11,7 @@ def run_flow(tmp_path, **overrides):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "signoff"))
     env.update(overrides)
     return subprocess.run(
-        ["/bin/sh", "flow/seq_flow.sh"],
+        ["/bin/sh", "flow/run_flow.sh", "seq"],
         cwd=ROOT,
         env=env,
         capture_output=True,

@@ -66,6 +66,11 @@ def spice_name(name):
     return name
 
 
+def port_name(name):
+    """Name a port bit for SPICE: a bus bit such as WADDR[3] becomes WADDR_3."""
+    return spice_name(re.sub(r"\[(\d+)\]$", r"_\1", name))
+
+
 def name_nets(module):
     """Map each bit number to a net name: ports first, then public wires, then n<bit>."""
     names = {}
@@ -87,7 +92,7 @@ def name_nets(module):
             raise NetlistError(f"port {port} is {len(info['bits'])} bits wide, split it first (splitnets -ports)")
         if info["bits"][0] in names:
             raise NetlistError(f"port {port} is wired straight to port {names[info['bits'][0]]}, insert a buffer (insbuf)")
-        claim(info["bits"][0], port)
+        claim(info["bits"][0], port_name(port))
 
     public = sorted((name, info) for name, info in module["netnames"].items() if not info.get("hide_name"))
     for name, info in public:
@@ -141,7 +146,7 @@ def map_cell(instance, cell, kit_ports, net_names, taken, supply, ground):
 
 
 def write_subckt(module, top, kit_ports, ports=None, supply="VDDL", ground="VSS", source="", script="tools/seq_netlist.py"):
-    module_ports = list(module["ports"])
+    module_ports = [port_name(port) for port in module["ports"]]
     if ports is None:
         ports = module_ports
     if sorted(ports) != sorted(module_ports):

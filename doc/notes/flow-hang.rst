@@ -20,3 +20,13 @@ Fix
   tests/test_bounded.py checks the wrapper: a status passed through, a hang rerun and said, a second
   hang failing within its bound, the children of a hung step ended, and a bad bound refused. The
   hang itself was not reproduced here, so the rerun has not been seen on the real flow.
+
+Cause found later
+  A clean-clone CI run with TERM unset hung in the same step twice and the bound gave up. Yosys's
+  ABC step deadlocks when TMPDIR is a long path and TERM is unset or dumb, which is how signoff runs
+  a command, and the flow script pointed TMPDIR into its work folder under build/signoff/ (60 to 70
+  characters). The flow script, now flow/run_flow.sh (it serves the sequencer and the weight
+  controller alike), makes TMPDIR with `mktemp -d /tmp/flow.XXXXXX` and removes it on exit, and the
+  weight controller's netlist synthesis (rtl/Makefile.inc) does the same with /tmp/wctl.XXXXXX. The
+  step bounds stay as the guard. tests/test_wctlflow.py checks that the flow's TMPDIR is a folder
+  under /tmp of fewer than 20 characters and that it is gone after the run.

@@ -1,21 +1,33 @@
 #!/bin/sh
-# Sequencer place and route on the stock OpenROAD flow, with its slacks and routing violations
+# Place and route of a logic block (seq or wctl) on the stock OpenROAD flow, with its slacks and
+# routing violations
+# usage: run_flow.sh [seq|wctl]
 set -eu
 
 fail() {
-  echo "seq_flow: $*" >&2
+  echo "run_flow: $*" >&2
   exit 1
 }
 
 root=$(pwd)
 flow=$root/flow
+design=${1:-seq}
+case $design in
+  seq)  config=$flow/config.mk
+        inputs="rtl/seq.sv flow/config.mk flow/seq.sdc flow/io.tcl" ;;
+  wctl) config=$flow/wctl/config.mk
+        inputs="rtl/wctl.sv flow/wctl/config.mk flow/wctl/wctl.sdc flow/wctl/io.tcl" ;;
+  *)    fail "unknown design '$design' (seq or wctl)" ;;
+esac
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 platform=ihp-sg13g2
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   work=$SIGNOFF_DIR/flow
-else
+elif [ "$design" = seq ]; then
   work=build/flow
+else
+  work=build/flow-$design
 fi
 case $work in
   /*) ;;
@@ -28,7 +40,7 @@ esac
 for tool in make openroad yosys klayout; do
   command -v $tool >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
-for file in rtl/seq.sv flow/config.mk flow/seq.sdc flow/io.tcl flow/post_cts.tcl flow/timing.tcl; do
+for file in $inputs flow/post_cts.tcl flow/timing.tcl; do
   [ -f "$root/$file" ] || fail "missing $file (run from the project root)"
 done
 
@@ -37,9 +49,16 @@ done
 # starts empty. HOME points inside it too, because the flow's tools write
 # settings there and the caller's may be missing or read-only.
 rm -rf "$work"
-mkdir -p "$work/tmp" "$work/run" "$work/home" "$work/hooks"
+mkdir -p "$work/run" "$work/home" "$work/hooks"
 chmod 700 "$work/run"
-export TMPDIR="$work/tmp" XDG_RUNTIME_DIR="$work/run" HOME="$work/home"
+export XDG_RUNTIME_DIR="$work/run" HOME="$work/home"
+
+# Yosys's ABC deadlocks on its pipes when TMPDIR is a long path and TERM is
+# unset, as under signoff, so the temporary folder is a short one under /tmp.
+tmp=$(mktemp -d /tmp/flow.XXXXXX) || fail "mktemp could not make a folder under /tmp"
+trap 'rm -rf "$tmp"' EXIT
+trap 'exit 1' HUP INT TERM
+export TMPDIR="$tmp"
 
 # track and global route hooks
 cat >"$work/hooks/tracks.tcl" <<'TCL'
@@ -55,19 +74,19 @@ set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 TCL
 
 orfs() {
-  make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
+  make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
 # flow, one bounded step at a time
 # Yosys's ABC step once hung with both processes idle on their pipes, rarely and not reproducibly,
 # so every step gets a bound far inside the bench's own time-out and one rerun after a hang.
 step_seconds=${FLOW_STEP_SECONDS:-300}
-echo "seq_flow: running the flow in $work (log flow.log)" >&2
+echo "run_flow: running the $design flow in $work (log flow.log)" >&2
 : >"$work/flow.log"
 for step in synth floorplan place cts route finish; do
   if ! sh "$root/tools/bounded.sh" "flow step $step" "$step_seconds" \
-      --before "make --no-print-directory -C '$FLOW_HOME' DESIGN_CONFIG='$flow/config.mk' WORK_HOME='$work' clean_$step >>'$work/flow.log' 2>&1" \
-      -- make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$step" \
+      --before "make --no-print-directory -C '$FLOW_HOME' DESIGN_CONFIG='$config' WORK_HOME='$work' clean_$step >>'$work/flow.log' 2>&1" \
+      -- make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 "$step" \
       >>"$work/flow.log" 2>"$work/step.err"; then
     cat "$work/step.err" >&2
     tail -n 20 "$work/flow.log" >&2
@@ -85,8 +104,8 @@ slow=$(lib_files SLOW_LIB_FILES)
 fast=$(lib_files FAST_LIB_FILES)
 [ -n "$slow" ] && [ -n "$fast" ] || fail "could not read the corners' Liberty files from the flow"
 
-export SEQ_RESULTS="$work/results/$platform/seq/base"
-export SEQ_LIBS="slow {$slow} fast {$fast}"
+export FLOW_RESULTS="$work/results/$platform/$design/base"
+export FLOW_LIBS="slow {$slow} fast {$fast}"
 if ! openroad -no_init -no_splash -threads 2 -exit "$flow/timing.tcl" >"$work/timing.log" 2>&1; then
   tail -n 20 "$work/timing.log" >&2
   fail "timing.tcl failed, see $work/timing.log"
