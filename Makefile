@@ -4,12 +4,12 @@ CONFIG := signoff/biaxon.toml
 LAYER_CONFIG := signoff/layer.toml
 # every configuration in signoff/: the column, the layer, and each drawn block on its own
 BLOCK_CONFIGS := $(filter-out $(CONFIG) $(LAYER_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-# The column's and the layer's runs are the longest, so they start first and share the cores
-# half and half; the blocks take one more core, so the machine is slightly oversubscribed
-# until the blocks are done.
+# The layer's stored benches are the longest runs, so the layer takes all cores but two, the column
+# three beside it, and the blocks one after another one more. The machine is oversubscribed by two
+# until the column is done, which keeps every core busy while the layer's last runs finish.
 CORES ?= $(shell nproc)
-COLUMN_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
-LAYER_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
+COLUMN_CORES ?= $(shell echo $$(( $(CORES) > 5 ? 3 : 1 )))
+LAYER_CORES ?= $(shell echo $$(( $(CORES) > 5 ? $(CORES) - 2 : 1 )))
 BLOCK_CORES ?= 1
 BENCHES := linearity summation mac wakeup phases supply activation loop replica
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_high ff_cold_high ss_cold_bcs ff_hot_wcs sf_cold fs_hot

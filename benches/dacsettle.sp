@@ -2,13 +2,15 @@
 .include ../analog/bias.spice
 .include ../analog/lshift.spice
 .include ../analog/wdac.spice
+.include ../analog/wbuf.spice
 .include common.inc
 
 XB vdd 0 ibias vdd 0 vref nb pb vbn2 vbc ioa itail vpre vprep bias
 XD vdd 0 vref nb pb d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b d6 d6b tap wdac
 
-* buffer input until wbuf exists, a 10u/1u PMOS gate and its wiring
-XMLOAD 0 tap vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+* the write buffer as the tap's load, driving its line in unity gain
+XBUF vdd 0 tap wl wl vref nb pb vdd 0 wbuf
+XCPWL wl 0 cparasitic c=200f
 XCP tap 0 cparasitic c=20f
 
 * code bits from 1.2 V logic, 100 ohm and 2 ns edges

@@ -280,5 +280,5 @@ extracted.
    * - W5
      - A register file of flip-flops made the layer about 6,700 devices and a wake-up about 90 minutes a corner.
      - serious
-     - The register file is 112 latches with no reset transistor (reset opens every word with zero data), and the read port shares the refresh multiplexer, so wctl is 353 cells. Every stored bench starts its cells at VREF by an initial condition, which is also the state after power-up, and writes its codes through the port. The CI time is in the README.
+     - The register file is 112 latches with no reset transistor (reset opens every word with zero data) and wctl is 448 cells (6,062 transistors). Every stored bench starts its cells at VREF by an initial condition, which is also the state after power-up, and writes its codes through the port. The CI time is in the README.
      - CI time; wctl cell count from `make wctl`

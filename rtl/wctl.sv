@@ -1,8 +1,8 @@
 // Weight controller of the layer. Sixteen 7-bit codes sit in latches that a registered write port
 // opens for the low half of a period. A refresh pointer walks the words once a period while RUN is
 // high: each code goes to the DAC on the falling edge, offset by 64, with its write strobe for the
-// low half that follows. RDATA is a registered read that borrows the refresh multiplexer in the
-// low half, so it shows the code at the WADDR sampled one rising edge before the one that loads it.
+// low half that follows. RDATA is a registered read with a multiplexer of its own, loaded at each
+// rising edge with the code at the WADDR of that edge.
 module wctl #(
     parameter int HOLD_CYCLES = 128
 ) (
@@ -27,24 +27,6 @@ module wctl #(
     logic clk_n;
     assign clk_n = ~CLK;
 
-    // Read phase
-    // The multiplexer reads the refresh word while CLK is high and the port's word while it is
-    // low. The select comes from registers on both edges rather than from CLK itself, so it moves
-    // only after the registers that sample the multiplexer at that edge, which keeps their hold.
-    logic rise_toggle, fall_copy, read_port;
-
-    always_ff @(posedge CLK or posedge RST) begin
-        if (RST) rise_toggle <= 1'b0;
-        else     rise_toggle <= ~rise_toggle;
-    end
-
-    always_ff @(negedge CLK or posedge RST) begin
-        if (RST) fall_copy <= 1'b0;
-        else     fall_copy <= rise_toggle;
-    end
-
-    assign read_port = rise_toggle ~^ fall_copy;
-
     // write port
     logic       we_q;
     logic [3:0] waddr_q;
@@ -64,22 +46,33 @@ module wctl #(
 
     // Register file
     // A word's latches open for the low half after the edge that sampled the write. The enable
-    // moves only after a rising edge, while CLK holds the gate shut. Reset opens every word with
-    // wdata_q cleared, so the file comes out of reset at zero with no reset in the latches.
+    // moves only after a rising edge, while CLK holds the gate shut. The latches take their data
+    // from a copy made at the falling edge, so it holds for a half period after they close: taken
+    // straight from wdata_q, which moves at the closing edge itself, a word caught part of the next
+    // write's code in the transistor-level pattern bench (doc/notes/wctl-write-hold.rst). Reset
+    // opens every word with the copy cleared, so the file comes out of reset at zero with no reset
+    // in the latches.
+    logic [6:0] wdata_n;
+
+    always_ff @(negedge CLK or posedge RST) begin
+        if (RST) wdata_n <= '0;
+        else     wdata_n <= wdata_q;
+    end
+
     logic [15:0][6:0] words;
 
     for (genvar i = 0; i < 16; i++) begin : file
         logic open;
         assign open = RST | (clk_n & we_q & (waddr_q == 4'(i)));
         always_latch begin
-            if (open) words[i] <= wdata_q;
+            if (open) words[i] <= wdata_n;
         end
     end
 
     // refresh pointer
     logic [3:0] ra;
     logic [6:0] read_word;
-    assign read_word = words[read_port ? waddr_q : ra];
+    assign read_word = words[ra];
 
     // DAC code and strobe enable, on the falling edge
     // RUN is sampled here once, so the pointer and the pass count step on a settled bit. RUN also
@@ -108,7 +101,7 @@ module wctl #(
     // read port
     always_ff @(posedge CLK or posedge RST) begin
         if (RST) RDATA <= '0;
-        else     RDATA <= read_word;
+        else     RDATA <= words[WADDR];
     end
 
     // Sleep timer

@@ -97,7 +97,7 @@ module wctl_tb;
         expire = m_pd[1] && (m_sleep + 1 == HOLD);
         m_sleep = m_pd[1] ? m_sleep + 1 : 0;
         m_pd = {m_pd[0], PD};
-        m_rdata = mem[m_waddr];
+        m_rdata = mem[WADDR];
         if (m_strobe) begin
             strobes_done++;
             if (!RUN) begin

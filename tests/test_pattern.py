@@ -117,3 +117,15 @@ def test_whole_file_round_trip(tmp_path, capsys):
     assert status == 0
     out = capsys.readouterr().out
     assert "pattern_errors = 1" in out
+
+
+def test_strobe_at_the_end_of_the_record_is_passed_over():
+    data = record()
+    late = data["time"] >= data["time"][-1] - 100e-9
+    data["ws4"] = np.where(late, VDD, data["ws4"])
+    data["ws4"][-1] = 0.0
+    assert run(data)["cell_errors"] == 0
+    data["ws4"] = np.where(late, VDD, 0.0)
+    data["ws4"][-1] = 0.0
+    with pytest.raises(DataError, match="only strobe ends too close"):
+        run(data)

@@ -81,9 +81,11 @@ def measure(data, codes, read_start, read_offset, vdd, vlogic):
         ends = falls(time, data[f"ws{cell}"], vdd / 2)
         if not len(ends):
             raise DataError(f"cell {cell} is never strobed")
+        # a strobe that ends with the record leaves no time to read the held cell
+        ends = ends[ends + CELL_DELAY <= time[-1]]
+        if not len(ends):
+            raise DataError(f"cell {cell}: its only strobe ends too close to the end of the record")
         end = float(ends[-1])
-        if end + CELL_DELAY > time[-1]:
-            raise DataError(f"cell {cell}: its last strobe ends too close to the end of the record")
         taps.append(np.interp(end - TAP_LEAD, time, data["tap"]))
         cells.append(np.interp(end + CELL_DELAY, time, data[f"vw{cell}"]))
         vref.append(np.interp(end - TAP_LEAD, time, data["vref"]))

@@ -21,8 +21,13 @@ What we measured
   signoff/layer.toml layermac --corner tt --schematic`) gave the same figures with both settings to
   five digits (error_col_a_pct 0.46105 against 0.46107, error_col_b_pct 0.20006 against 0.19988).
 
+  KLU did not hold up in the whole stored layer, though. Its operating point stopped on singular
+  matrices (the noise nodes of the logic's PSP devices, which carry no DC conductance, and one
+  tree node of the DAC) in two of four stored benches at tt, where the Sparse solver's gmin
+  stepping had converged, so we kept the Sparse solver.
+
 What we changed
-  signoff/layer.toml runs with KLU and reltol = 1e-3, the stored benches may take 60 minutes a run,
+  signoff/layer.toml runs with reltol = 1e-3 and the Sparse solver, the stored benches may take 90 minutes a run,
   and the layer's benches simulate the column's blocks as schematics (the column and each drawn
   block keep their own extracted sign-off). The clock of the layer benches keeps its 2 ns linear
   edges with a corner every 0.1 ns (benches/logic.inc), so the step stays short while the logic
@@ -30,6 +35,6 @@ What we changed
   16 writes, one refresh pass, and two periods a measured vector.
 
 Status
-  A stored bench still costs about 50 s of CPU a simulated microsecond, so each runs for half an
-  hour or more a corner, and CI cannot keep to its 30-minute aim with the layer. The CI time is in
+  A stored bench still costs about a minute of CPU a simulated microsecond, so each runs for half an
+  hour or more a corner (and wctl has since grown to 6,062 transistors, doc/notes/wctl-write-hold.rst), and CI cannot keep to its 30-minute aim with the layer. The CI time is in
   the README and in signoff/pending.

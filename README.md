@@ -80,6 +80,81 @@ one signoff behaviour the benches work around (a probe renamed through a net nam
 doc/notes/probe-rename.rst), and the layer (a second column with weight storage), which is not
 built yet.
 
+## Layer
+
+The layer puts a second column beside the first, on the same eight inputs and the same bias, so the
+IP becomes an eight-input layer of two neurons. Each column keeps its own replicas (wref), synapse
+array, summing amplifier, clamp and activation, and biasb gives the second column its own amplifier
+and activation currents and precharge levels. One sequencer wakes both. The weights come either from
+the sixteen VW pins (analog/layer.spice) or from the layer's own storage (analog/stored.spice), chosen
+per column when the IP is assembled, never by a switch in series with a stored weight.
+
+```
+VIN0..7 ------------------+------------------------------+
+                          v                              v
+VWA0..7 or cells 0..7 --> column A (wref, synarray,      column B (wref, synarray,  <-- VWB0..7 or cells 8..15
+                          sumamp, clamp, act)            sumamp, clamp, act)
+                          |  SUMA, ACTPA/ACTNA           |  SUMB, ACTPB/ACTNB
+IBIAS --> bias (shared NB, PB, VBN2, VBC) --> biasb (column B's currents and precharge)
+PD, CLK --> seq --> lshift x7 --> EN, CLAMP, HOLD of both columns
+WE, WADDR, WDATA --> wctl (16 x 7-bit latches, refresh) --> RDATA, READY
+                       | D[6:0] --> lshift x7 --> wdac (126-segment rppd string, 7-level tree) --> TAP
+                       | WS[15:0] --> lshift x16 --> wcell x16 (write gate, 0.5 pF)  <-- WL <-- wbuf <-- TAP
+```
+
+A stored weight is a two's complement code from -63 to +63, written through the port and kept in a
+register file of latches on the 1.2 V rail. Once the layer is awake, a refresh pointer steps through
+the sixteen cells, one a clock period. The DAC code of a cell changes at a falling clock edge, its
+write gate is closed for the low half that follows while the tree and buffer settle the write line,
+and the gate opens at the rising edge, 500 ns before the code changes again. A write reaches its cell
+at that cell's next refresh. The cell's weight is w = code x LSB with an LSB of 5.77 mV at tt, which
+follows rppd, so the top code reaches 400 mV at the wcs corner, and full scale of the stored mode is
+the output at the top code.
+
+READY of the stored mode is the sequencer's READY and a valid flag. Reset, any write, a sleep longer
+than 128 clock periods (the hold time from the leakage budget, doc/notes/hold-time.rst) and a
+refresh cut short by PD clear the flag, and one complete pass of sixteen refreshes sets it. So after
+power-up, a write or a long sleep, READY rises at the end of the first complete pass (about 19
+periods after PD falls), and after a short sleep at the fifth rising edge as in the column. During a
+write READY falls at the edge that samples WE and rises again one pass later.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS, VDDL | supply | | As the column |
+| VREF, IBIAS | input | 3.3 V | As the column, shared by both columns |
+| VIN0..7 | input | 3.3 V | Shared inputs, VREF +- 100 mV |
+| VWA0..7, VWB0..7 | input | 3.3 V | External weights of columns A and B (analog/layer.spice only) |
+| CLK, PD | input | 1.2 V | As the column; CLK must run in power-down, where it times the sleep |
+| RST | input | 1.2 V | Asynchronous reset, high: every code to 0, valid cleared (stored mode) |
+| WE | input | 1.2 V | Write enable, sampled with WADDR and WDATA on a rising CLK edge |
+| WADDR[3:0] | input | 1.2 V | Cell address: 0 to 7 are column A's synapses, 8 to 15 column B's |
+| WDATA[6:0] | input | 1.2 V | Code, two's complement, -63 to +63; -64 is stored as -63 |
+| RDATA[6:0] | output | 1.2 V | Code at the WADDR of a rising edge, from that edge to the next |
+| READY | output | 1.2 V | Sequencer's READY, and in the stored mode also a complete refresh pass |
+| SUMA, SUMB | output | 3.3 V | Weighted sums of columns A and B |
+| ACTPA, ACTNA, ACTPB, ACTNB | output | 3.3 V | tanh outputs of columns A and B |
+
+The layer's figures, each at tt from `signoff sim signoff/layer.toml BENCH` on the tree of the
+commit that added them (schematics of every block, the weight controller as its synthesised
+netlist). The figures at ss_cold and ff_hot, and the stored mode's pattern, mac and wake-up rows,
+come from the layer's sign-off in CI; signoff/pending lists every row that is not met.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| Both columns, mixed and one-sign vectors (layer_mac_tt) | 8 % FS | 0.46 | layermac |
+| Power-down current at 85 C, layer with storage (stored_pd_current) | 200 nA | 1.77 | storedsupply |
+| Logic rail in power-down, clock running (reported) | | 2,015 nA | storedsupply |
+| Weight buffer phase margin, least of six loads and levels (wbuf_phase_margin) | 55 deg | 67.1 (72.7 ss_cold, 60.8 ff_hot) | wbufloop |
+| Leakage of a parked cell at ff_hot (cell_leakage, the project's own) | 3.5 pA | 1.09 at ff_hot | leakage |
+| DAC LSB, end codes, INL | 5.77 mV | 5.77, +363.6 / -363.2 mV, 0.07 LSB | dac |
+| Weight controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 297.3, 0.105 | wctlflow |
+| Weight controller routing violations | 0 | 0 | wctlflow |
+
+The layer's CI run is far over the project's 30-minute aim: a stored bench costs about a minute of
+CPU a simulated microsecond, because the weight controller's 6,062 transistors are simulated at
+every step (doc/notes/layer-simulation-time.rst).
+
+
 ## Files
 
 | Path | Contents |
@@ -113,8 +188,8 @@ Run the tests and the sign-off of every configuration in signoff/ (the test comm
 
     make test
 
-`make signoff` runs the column (biaxon) and the layer (layer) on half the cores each, beside the
-drawn blocks one after another on one more core, and prints the column's and the layer's output last
+`make signoff` runs the layer (layer) on all cores but two and the column (biaxon) on three,
+beside the drawn blocks one after another on one more core, and prints the column's and the layer's output last
 (CORES, COLUMN_CORES, LAYER_CORES and BLOCK_CORES set the split). The layout steps of the drawn blocks have their own targets: `make layout`
 (build/gds/BLOCK.gds for each script in layout/), `make drc`, `make lvs`, `make pex`, `make rules`
 and `make picture`. The sequencer has `make seqbench` and
