@@ -24,7 +24,7 @@ include flow/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc
 
-.PHONY: all build unit signoff test typical crossings stimulus clean
+.PHONY: all build unit signoff test typical crossings stimulus storedwake clean
 
 all: build
 
@@ -57,6 +57,10 @@ typical: build
 # every bench once at each crossing beyond the locked corners, outside CI
 crossings: build
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out $(BUILD)/crossings
+
+# the stored wake-up bench at the three corners, outside CI (benches/storedwake.toml)
+storedwake: build
+	signoff sim benches/storedwake.toml storedwake --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/storedwake
 
 # the stored-mode benches' write-port stimulus, committed beside the decks
 STIMULUS_BENCHES := pattern storedmac storedwake

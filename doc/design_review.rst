@@ -266,7 +266,7 @@ extracted.
      - First wake after power-up with every code at +63. A refresh pass takes 16 periods and READY came at 5, so several cells were still at VREF and SUM was far short.
      - serious
      - wctl keeps a valid flag that reset, a write, a sleep longer than the hold time and a strobe cut short by power-down clear, and one complete pass of 16 strobes sets. READY of the stored mode is the sequencer's READY and valid.
-     - wctlbench (reference model, passes and expiries); storedwake from power-up and from a 4 us sleep, CI
+     - wctlbench (reference model, passes and expiries), CI; storedwake from power-up and from a 4 us sleep, outside CI (make storedwake)
    * - W3
      - A shared replica loop takes about 0.15 us to take up a 13 uA step of one column's converter current, and the other column's tails sag meanwhile.
      - serious

@@ -34,6 +34,11 @@ What we changed
   switches (doc/notes/reference-timestep.rst). The stored benches were cut to what their rows need:
   16 writes, one refresh pass, and two periods a measured vector.
 
+  The stored wake-up bench (50 periods, both wake-ups in one run) runs outside CI, as `make
+  storedwake` (benches/storedwake.toml), because beside the pattern and mac benches at three corners
+  it would take CI past its two-hour limit; its row stored_ready_settled is listed in
+  signoff/pending.
+
 Status
   A stored bench still costs about a minute of CPU a simulated microsecond, so each runs for half an
   hour or more a corner (and wctl has since grown to 6,062 transistors, doc/notes/wctl-write-hold.rst), and CI cannot keep to its 30-minute aim with the layer. The CI time is in

@@ -142,6 +142,7 @@ come from the layer's sign-off in CI; signoff/pending lists every row that is no
 | Row | Limit | tt | Bench |
 |---|---|---|---|
 | Both columns, mixed and one-sign vectors (layer_mac_tt) | 8 % FS | 0.46 | layermac |
+| Column B against column A's weight step, during and settled (crosstalk_step, crosstalk_settled, the project's own) | 2 and 1 % FS | 0.083, 0.021 | crosstalk |
 | Power-down current at 85 C, layer with storage (stored_pd_current) | 200 nA | 1.77 | storedsupply |
 | Logic rail in power-down, clock running (reported) | | 2,015 nA | storedsupply |
 | Weight buffer phase margin, least of six loads and levels (wbuf_phase_margin) | 55 deg | 67.1 (72.7 ss_cold, 60.8 ff_hot) | wbufloop |
