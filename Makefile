@@ -63,7 +63,7 @@ storedwake: build
 	signoff sim benches/storedwake.toml storedwake --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/storedwake
 
 # the stored-mode benches' write-port stimulus, committed beside the decks
-STIMULUS_BENCHES := pattern storedmac storedwake
+STIMULUS_BENCHES := pattern storedmac storedwake storedsupply
 stimulus:
 	for bench in $(STIMULUS_BENCHES); do $(PYTHON) tools/writes.py $$bench benches/$${bench}_writes.inc || exit 1; done
 

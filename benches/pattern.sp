@@ -4,12 +4,8 @@
 .include logic.inc
 .include cells.inc
 .include pattern_writes.inc
-
-* power-down falls a quarter period after the first rising edge, so the refresh runs from edge 4 on
-* while the codes are written
-VPD pds 0 pwl(0 {vdd_logic} 1.25u {vdd_logic} 1.252u 0)
-RPD pds pd 100
-CPD pd 0 1p
+* reset for a period; PD falls a quarter period after the first edge, so the refresh runs from
+* edge 4 while the codes are written, and reads follow the writes
 
 * inputs at VREF through 1 kohm
 RI0 mid vin0 1k

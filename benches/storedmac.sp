@@ -4,11 +4,7 @@
 .include logic.inc
 .include cells.inc
 .include storedmac_writes.inc
-
-* the codes are written in power-down, which falls a quarter period after edge 17
-VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0)
-RPD pds pd 100
-CPD pd 0 1p
+* reset for a period, codes written in power-down, PD falling a quarter period after edge 17
 
 * shared inputs through 1 kohm, four vectors of two periods each from READY on
 VX0 xs0 mid pwl(0 0.1 38u 0.1 38.02u 0.1 40u 0.1 40.02u -0.1 42u -0.1 42.02u -0.1)

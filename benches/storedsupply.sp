@@ -3,27 +3,8 @@
 .include common.inc
 .include logic.inc
 .include cells.inc
-
-* reset for the first period, then the write port idle; PD stays high
-VRST rsts 0 pwl(0 {vdd_logic} 1.25u {vdd_logic} 1.252u 0)
-RRST rsts rst 100
-CRST rst 0 1p
-VIDLE idle 0 0
-RWE idle we 100
-RWADDR3 idle waddr3 100
-RWADDR2 idle waddr2 100
-RWADDR1 idle waddr1 100
-RWADDR0 idle waddr0 100
-RWDATA6 idle wdata6 100
-RWDATA5 idle wdata5 100
-RWDATA4 idle wdata4 100
-RWDATA3 idle wdata3 100
-RWDATA2 idle wdata2 100
-RWDATA1 idle wdata1 100
-RWDATA0 idle wdata0 100
-VPD pds 0 {vdd_logic}
-RPD pds pd 100
-CPD pd 0 1p
+.include storedsupply_writes.inc
+* reset for a period, the write port idle and PD high throughout
 
 * every input at +100 mV through 1 kohm
 VX xs mid 0.1

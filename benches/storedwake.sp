@@ -4,12 +4,8 @@
 .include logic.inc
 .include cells.inc
 .include storedwake_writes.inc
-
-* Column A holds +63 and column B -63. PD falls a quarter period after edge 17, rises for a 4 us
-* sleep at 39.25 us, and falls again a quarter period after an edge
-VPD pds 0 pwl(0 {vdd_logic} 17.25u {vdd_logic} 17.252u 0 39.25u 0 39.252u {vdd_logic} 43.25u {vdd_logic} 43.252u 0)
-RPD pds pd 100
-CPD pd 0 1p
+* Column A's codes are +63 and column B's -63, written in power-down. PD falls a quarter period
+* after edge 17 and rises for a 4 us sleep from 39.25 to 43.25 us
 
 * every input at +100 mV through 1 kohm
 VX xs mid 0.1

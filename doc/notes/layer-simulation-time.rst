@@ -39,6 +39,12 @@ What we changed
   it would take CI past its two-hour limit; its row stored_ready_settled is listed in
   signoff/pending.
 
+  In the first CI run of the layer (commit d715f9e) the pattern and storedmac runs at tt stopped
+  on "timestep too small" at 12.2511 and 15.2509 us, a quarter period after a clock edge, where the
+  write port's inputs change with plain 2 ns edges. It is the clock's failure again, at the logic's
+  other inputs. The write-port, reset and power-down stimulus (tools/writes.py) now gives every
+  edge a corner every 0.1 ns too; no CI run has confirmed the fix yet.
+
 Status
   A stored bench still costs about a minute of CPU a simulated microsecond, so each runs for half an
   hour or more a corner (and wctl has since grown to 6,062 transistors, doc/notes/wctl-write-hold.rst), and CI cannot keep to its 30-minute aim with the layer. The CI time is in

@@ -134,22 +134,34 @@ write READY falls at the edge that samples WE and rises again one pass later.
 | SUMA, SUMB | output | 3.3 V | Weighted sums of columns A and B |
 | ACTPA, ACTNA, ACTPB, ACTNB | output | 3.3 V | tanh outputs of columns A and B |
 
-The layer's figures, each at tt from `signoff sim signoff/layer.toml BENCH` on the tree of the
-commit that added them (schematics of every block, the weight controller as its synthesised
-netlist). The figures at ss_cold and ff_hot, and the stored mode's pattern, mac and wake-up rows,
-come from the layer's sign-off in CI; signoff/pending lists every row that is not met.
+The layer's figures below are from `signoff sim signoff/layer.toml BENCH` runs on the benches and
+circuits committed here (every block a schematic, the weight controller as its synthesised netlist),
+except the two layermac corners, which come from the layer's first clean-clone CI run (commit
+d715f9e). The stored mode's pattern and mac rows have had no complete run yet (see below), and
+signoff/pending lists every row that is not met or not run in CI.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| Both columns, mixed and one-sign vectors (layer_mac_tt) | 8 % FS | 0.46 | layermac |
-| Column B against column A's weight step, during and settled (crosstalk_step, crosstalk_settled, the project's own) | 2 and 1 % FS | 0.083, 0.021 | crosstalk |
-| Power-down current at 85 C, layer with storage (stored_pd_current) | 200 nA | 1.77 | storedsupply |
-| Logic rail in power-down, clock running (reported) | | 2,015 nA | storedsupply |
-| Weight buffer phase margin, least of six loads and levels (wbuf_phase_margin) | 55 deg | 67.1 (72.7 ss_cold, 60.8 ff_hot) | wbufloop |
-| Leakage of a parked cell at ff_hot (cell_leakage, the project's own) | 3.5 pA | 1.09 at ff_hot | leakage |
-| DAC LSB, end codes, INL | 5.77 mV | 5.77, +363.6 / -363.2 mV, 0.07 LSB | dac |
-| Weight controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 297.3, 0.105 | wctlflow |
-| Weight controller routing violations | 0 | 0 | wctlflow |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Both columns, mixed and one-sign vectors (layer_mac_tt, layer_mac_corners) | 8 % FS | 0.46 | 4.49 | 3.37 | layermac |
+| Column B during column A's weight step (crosstalk_step, the project's own) | 2 % FS | 0.083 | 0.071 | 0.114 | crosstalk |
+| Column B after the step (crosstalk_settled, the project's own) | 1 % FS | 0.021 | 0.004 | 0.045 | crosstalk |
+| Weight buffer phase margin, least of six loads and levels (wbuf_phase_margin) | 55 deg | 66.5 | 72.1 | 60.4 | wbufloop |
+| Leakage of a parked cell (cell_leakage, the project's own) | 3.5 pA | | | 1.09 | leakage |
+| Power-down current at 85 C, layer with storage (stored_pd_current) | 200 nA | 1.77 | | | storedsupply |
+| Logic rail in power-down at 85 C, clock running (reported) | | 2,015 nA | | | storedsupply |
+| DAC LSB, end codes, INL | 5.77 mV | 5.77, +363.6 / -363.2 mV, 0.07 LSB | | | dac |
+| Weight controller bench failures, unknowns after reset | 0, 0 | 0, 0 | | | wctlbench |
+| Weight controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.000, 0.105 | | | wctlflow |
+| Weight controller routing violations | 0 | 0 | | | wctlflow |
+
+The setup slack of 0.000 ns is the latch timing of the register file: the write data arrives as a
+word's latch opens, and the timer reports the borrowed time as zero slack. The storedsupply figures
+were taken before the weight controller's last change (doc/notes/wctl-write-hold.rst), which does
+not touch the 3.3 V rail.
+
+The first CI run of the stored benches stopped on "timestep too small" at a write-port edge in the
+pattern and storedmac runs at tt. Those edges now carry a corner every 0.1 ns, as the clock's do,
+which cured the same failure on the clock, but no run has confirmed it yet.
 
 The layer's CI run is far over the project's 30-minute aim: a stored bench costs about a minute of
 CPU a simulated microsecond, because the weight controller's 6,062 transistors are simulated at
@@ -195,7 +207,8 @@ beside the drawn blocks one after another on one more core, and prints the colum
 (build/gds/BLOCK.gds for each script in layout/), `make drc`, `make lvs`, `make pex`, `make rules`
 and `make picture`. The sequencer has `make seqbench` and
 `make seqflow`, the weight controller `make wctlbench` and `make wctlflow`, and `make stimulus`
-writes the stored benches' write-port stimulus again. `make model` runs the model bench alone at the three corners (into build/model), and
+writes the stored benches' write-port stimulus again. `make storedwake` runs the stored wake-up
+bench at the three corners, outside CI, because it takes about an hour a corner. `make model` runs the model bench alone at the three corners (into build/model), and
 `make sweep` runs the long sweeps on the fitted model of a run (`MODEL_RUN=build/model`, by default
 the last sign-off run) and writes doc/model_sweep.rst. `make plots` writes the datasheet's plots and
 tables from the last sign-off runs. `make crossings` runs every bench at the eight crossings of
