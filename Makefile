@@ -4,12 +4,11 @@ CONFIG := signoff/biaxon.toml
 LAYER_CONFIG := signoff/layer.toml
 # every configuration in signoff/: the column, the layer, and each drawn block on its own
 BLOCK_CONFIGS := $(filter-out $(CONFIG) $(LAYER_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-# The layer's stored benches are the longest runs, so the layer takes all cores but two, the column
-# three beside it, and the blocks one after another one more. The machine is oversubscribed by two
-# until the column is done, which keeps every core busy while the layer's last runs finish.
+# The column's runs are the longest, so it takes all cores but three, the layer two beside it, and
+# the blocks one after another one more.
 CORES ?= $(shell nproc)
-COLUMN_CORES ?= $(shell echo $$(( $(CORES) > 5 ? 3 : 1 )))
-LAYER_CORES ?= $(shell echo $$(( $(CORES) > 5 ? $(CORES) - 2 : 1 )))
+COLUMN_CORES ?= $(shell echo $$(( $(CORES) > 5 ? $(CORES) - 3 : 1 )))
+LAYER_CORES ?= $(shell echo $$(( $(CORES) > 5 ? 2 : 1 )))
 BLOCK_CORES ?= 1
 BENCHES := linearity summation mac wakeup phases supply activation loop replica
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_high ff_cold_high ss_cold_bcs ff_hot_wcs sf_cold fs_hot
@@ -24,7 +23,7 @@ include flow/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc
 
-.PHONY: all build unit signoff test typical crossings stimulus storedwake clean
+.PHONY: all build unit signoff test typical crossings stimulus stored clean
 
 all: build
 
@@ -58,9 +57,9 @@ typical: build
 crossings: build
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out $(BUILD)/crossings
 
-# the stored wake-up bench at the three corners, outside CI (benches/storedwake.toml)
-storedwake: build
-	signoff sim benches/storedwake.toml storedwake --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/storedwake
+# the stored-mode pattern, mac and wake-up benches at the three corners, outside CI (benches/stored.toml)
+stored: build
+	for bench in pattern storedmac storedwake; do signoff sim benches/stored.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 --out $(BUILD)/stored/$$bench || exit 1; done
 
 # the stored-mode benches' write-port stimulus, committed beside the decks
 STIMULUS_BENCHES := pattern storedmac storedwake storedsupply

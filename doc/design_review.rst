@@ -261,12 +261,12 @@ extracted.
      - The string's LSB is I x R and follows rppd, so an LSB of 6.25 mV at tt put the end codes at -440 and +433 mV at wcs, past the weight range, and codes -64 to +63 added a sign skew.
      - serious
      - Codes -63 to +63 (-64 is stored as -63). The string current is copied from IBIAS, and its segments are sized for 5.77 mV at tt, so the top code reaches 400 mV at wcs. Full scale of the stored mode is the output at the top code.
-     - dac bench at every corner (lsb_mv, top_mv, bottom_mv); pattern and storedmac, CI
+     - dac bench at every corner (lsb_mv, top_mv, bottom_mv), CI; pattern and storedmac, outside CI (make stored)
    * - W2
      - First wake after power-up with every code at +63. A refresh pass takes 16 periods and READY came at 5, so several cells were still at VREF and SUM was far short.
      - serious
      - wctl keeps a valid flag that reset, a write, a sleep longer than the hold time and a strobe cut short by power-down clear, and one complete pass of 16 strobes sets. READY of the stored mode is the sequencer's READY and valid.
-     - wctlbench (reference model, passes and expiries), CI; storedwake from power-up and from a 4 us sleep, outside CI (make storedwake)
+     - wctlbench (reference model, passes and expiries), CI; storedwake from power-up and from a 4 us sleep, outside CI (make stored)
    * - W3
      - A shared replica loop takes about 0.15 us to take up a 13 uA step of one column's converter current, and the other column's tails sag meanwhile.
      - serious

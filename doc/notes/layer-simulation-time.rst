@@ -34,10 +34,10 @@ What we changed
   switches (doc/notes/reference-timestep.rst). The stored benches were cut to what their rows need:
   16 writes, one refresh pass, and two periods a measured vector.
 
-  The stored wake-up bench (50 periods, both wake-ups in one run) runs outside CI, as `make
-  storedwake` (benches/storedwake.toml), because beside the pattern and mac benches at three corners
-  it would take CI past its two-hour limit; its row stored_ready_settled is listed in
-  signoff/pending.
+  In that CI run, beside the column on three cores, the pattern run at ff_hot reached the bench's
+  90-minute bound, and the storedmac runs at ss_cold and ff_hot were near it. The pattern, storedmac
+  and storedwake benches therefore run outside CI, as `make stored` (benches/stored.toml), and
+  their rows are listed in signoff/pending.
 
   In the first CI run of the layer (commit d715f9e) the pattern and storedmac runs at tt stopped
   on "timestep too small" at 12.2511 and 15.2509 us, a quarter period after a clock edge, where the

@@ -137,8 +137,8 @@ write READY falls at the edge that samples WE and rises again one pass later.
 The layer's figures below are from `signoff sim signoff/layer.toml BENCH` runs on the benches and
 circuits committed here (every block a schematic, the weight controller as its synthesised netlist),
 except the two layermac corners, which come from the layer's first clean-clone CI run (commit
-d715f9e). The stored mode's pattern and mac rows have had no complete run yet (see below), and
-signoff/pending lists every row that is not met or not run in CI.
+d715f9e). The stored mode's pattern, mac and wake-up rows have had no complete run yet (see below),
+and signoff/pending lists every row that is not met or not run in CI.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -160,8 +160,10 @@ were taken before the weight controller's last change (doc/notes/wctl-write-hold
 not touch the 3.3 V rail.
 
 The first CI run of the stored benches stopped on "timestep too small" at a write-port edge in the
-pattern and storedmac runs at tt. Those edges now carry a corner every 0.1 ns, as the clock's do,
-which cured the same failure on the clock, but no run has confirmed it yet.
+pattern and storedmac runs at tt (and in the pattern run at ss_cold), and the pattern run at ff_hot
+reached its 90-minute bound. The write-port edges now carry a corner every 0.1 ns, as the clock's
+do, which cured the same failure on the clock, but no run has confirmed it yet. The three stored
+benches run outside CI (`make stored`).
 
 The layer's CI run is far over the project's 30-minute aim: a stored bench costs about a minute of
 CPU a simulated microsecond, because the weight controller's 6,062 transistors are simulated at
@@ -201,14 +203,15 @@ Run the tests and the sign-off of every configuration in signoff/ (the test comm
 
     make test
 
-`make signoff` runs the layer (layer) on all cores but two and the column (biaxon) on three,
+`make signoff` runs the column (biaxon) on all cores but three and the layer (layer) on two,
 beside the drawn blocks one after another on one more core, and prints the column's and the layer's output last
 (CORES, COLUMN_CORES, LAYER_CORES and BLOCK_CORES set the split). The layout steps of the drawn blocks have their own targets: `make layout`
 (build/gds/BLOCK.gds for each script in layout/), `make drc`, `make lvs`, `make pex`, `make rules`
 and `make picture`. The sequencer has `make seqbench` and
 `make seqflow`, the weight controller `make wctlbench` and `make wctlflow`, and `make stimulus`
-writes the stored benches' write-port stimulus again. `make storedwake` runs the stored wake-up
-bench at the three corners, outside CI, because it takes about an hour a corner. `make model` runs the model bench alone at the three corners (into build/model), and
+writes the stored benches' write-port stimulus again. `make stored` runs the stored-mode pattern,
+mac and wake-up benches at the three corners, outside CI, because each takes more than an hour a
+corner. `make model` runs the model bench alone at the three corners (into build/model), and
 `make sweep` runs the long sweeps on the fitted model of a run (`MODEL_RUN=build/model`, by default
 the last sign-off run) and writes doc/model_sweep.rst. `make plots` writes the datasheet's plots and
 tables from the last sign-off runs. `make crossings` runs every bench at the eight crossings of
