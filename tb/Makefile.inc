@@ -3,11 +3,11 @@
 .PHONY: seqbench
 
 seqbench:
-	sh tb/seqbench.sh
+	sh tb/icarus.sh seq
 
 # Weight controller testbench (Icarus)
 
 .PHONY: wctlbench
 
 wctlbench:
-	sh tb/wctlbench.sh
+	sh tb/icarus.sh wctl

@@ -1,4 +1,4 @@
-"""tb/seqbench.sh: the sequencer bench passes the RTL, fails the planted fault, and a bench that
+"""tb/icarus.sh seq: the sequencer bench passes the RTL, fails the planted fault, and a bench that
 can't run fails the runner. Each case works in a copy of the few files it needs."""
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["rtl/seq.sv", "tb/seq_tb.sv", "tb/seqbench.sh", "tests/faults/ready_one_edge_early.patch"]
+FILES = ["rtl/seq.sv", "tb/seq_tb.sv", "tb/icarus.sh", "tests/faults/ready_one_edge_early.patch"]
 
 @pytest.fixture
 def tree(tmp_path):
@@ -23,7 +23,7 @@ def tree(tmp_path):
 
 def run(root, **env):
     return subprocess.run(
-        ["sh", "tb/seqbench.sh"], cwd=root, capture_output=True, text=True, timeout=120,
+        ["sh", "tb/icarus.sh", "seq"], cwd=root, capture_output=True, text=True, timeout=120,
         env={**os.environ, "SIGNOFF_DIR": str(root / "out"), **env},
     )
 

@@ -1,4 +1,4 @@
-"""tb/wctlbench.sh: the weight controller bench passes the RTL, fails a planted fault, and a bench
+"""tb/icarus.sh wctl: the weight controller bench passes the RTL, fails a planted fault, and a bench
 that can't run fails the runner. Each case works in a copy of the few files it needs."""
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["rtl/wctl.sv", "tb/wctl_tb.sv", "tb/wctlbench.sh"]
+FILES = ["rtl/wctl.sv", "tb/wctl_tb.sv", "tb/icarus.sh"]
 
 
 @pytest.fixture
@@ -24,7 +24,7 @@ def tree(tmp_path):
 
 def run(root, **env):
     return subprocess.run(
-        ["sh", "tb/wctlbench.sh"], cwd=root, capture_output=True, text=True, timeout=120,
+        ["sh", "tb/icarus.sh", "wctl"], cwd=root, capture_output=True, text=True, timeout=120,
         env={**os.environ, "SIGNOFF_DIR": str(root / "out"), **env},
     )
 

@@ -14,5 +14,5 @@ corner). An SDF from OpenSTA at the typical corner, read with -gspecify, left th
 because Icarus could not place most of its entries on these models.
 
 Open
-  The runner tb/wctlbench.sh simulates the RTL only. The gate-level netlist is checked by the flow's
+  The runner (tb/icarus.sh wctl) simulates the RTL only. The gate-level netlist is checked by the flow's
   timing and by the transistor-level benches that use build/wctl/wctl.spice.
