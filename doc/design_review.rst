@@ -282,3 +282,8 @@ extracted.
      - serious
      - The register file is 112 latches with no reset transistor (reset opens every word with zero data) and wctl is 448 cells (6,062 transistors). Every stored bench starts its cells at VREF by an initial condition, which is also the state after power-up, and writes its codes through the port. The CI time is in the README.
      - CI time; wctl cell count from `make wctl`
+   * - W6
+     - A cell's write gate opens at the edge at which its DAC code changes, so the cell follows the unsettled write line and each refresh disturbs SUM.
+     - serious
+     - Not repaired yet.
+     - No test yet; signoff/pending, row ``layer:spec:stored_*``

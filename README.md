@@ -77,8 +77,8 @@ Beyond the three locked corners, the sign gain ratio misses its project row at t
 fs_hot crossings, and the phases bench stopped at the sf_cold crossing on a Newton failure inside
 the sequencer's flip-flops; neither was rerun on the extracted column. signoff/pending lists them,
 one signoff behaviour the benches work around (a probe renamed through a net named like a cell,
-doc/notes/probe-rename.rst), and the layer (a second column with weight storage), which is not
-built yet.
+doc/notes/probe-rename.rst), and the layer's rows that are not met or not run and its parts that
+are not built yet (see Layer).
 
 ## Layer
 
@@ -104,12 +104,13 @@ WE, WADDR, WDATA --> wctl (16 x 7-bit latches, refresh) --> RDATA, READY
 
 A stored weight is a two's complement code from -63 to +63, written through the port and kept in a
 register file of latches on the 1.2 V rail. Once the layer is awake, a refresh pointer steps through
-the sixteen cells, one a clock period. The DAC code of a cell changes at a falling clock edge, its
-write gate is closed for the low half that follows while the tree and buffer settle the write line,
-and the gate opens at the rising edge, 500 ns before the code changes again. A write reaches its cell
-at that cell's next refresh. The cell's weight is w = code x LSB with an LSB of 5.77 mV at tt, which
-follows rppd, so the top code reaches 400 mV at the wcs corner, and full scale of the stored mode is
-the output at the top code.
+the sixteen cells, one a clock period. The DAC code of a cell and its write strobe both change at a
+falling clock edge, and the strobe holds the cell's write gate on for the low half that follows, so
+the cell follows the write line while the tree and buffer settle it from the previous cell's code.
+Each refresh therefore disturbs SUM, and the stored mode's weighted sums fail their 8 % FS row during
+a refresh at ss_cold. A write reaches its cell at that cell's next refresh. The cell's weight is
+w = code x LSB with an LSB of 5.77 mV at tt, which follows rppd, so the top code reaches 400 mV at
+the wcs corner, and full scale of the stored mode is the output at the top code.
 
 READY of the stored mode is the sequencer's READY and a valid flag. Reset, any write, a sleep longer
 than 128 clock periods (the hold time from the leakage budget, doc/notes/hold-time.rst) and a
@@ -131,14 +132,15 @@ write READY falls at the edge that samples WE and rises again one pass later.
 | WDATA[6:0] | input | 1.2 V | Code, two's complement, -63 to +63; -64 is stored as -63 |
 | RDATA[6:0] | output | 1.2 V | Code at the WADDR of a rising edge, from that edge to the next |
 | READY | output | 1.2 V | Sequencer's READY, and in the stored mode also a complete refresh pass |
-| SUMA, SUMB | output | 3.3 V | Weighted sums of columns A and B |
-| ACTPA, ACTNA, ACTPB, ACTNB | output | 3.3 V | tanh outputs of columns A and B |
+| SUMA, SUMB | output | 3.3 V | Weighted sums of columns A and B, held at VREF in power-down. They are not buffered: each leaves its op-amp through the hold gate (about 20 kohm), and every figure here holds with SUMA and SUMB unloaded. A load of a few picofarads fails the settling row at READY at ss_cold |
+| ACTPA, ACTNA, ACTPB, ACTNB | output | 3.3 V | tanh of SUMA - VREF and SUMB - VREF, differential, from the activations' load resistors; every figure holds with them unloaded |
 
 The layer's figures below are from `signoff sim signoff/layer.toml BENCH` runs on the benches and
 circuits committed here (every block a schematic, the weight controller as its synthesised netlist),
 except the two layermac corners, which come from the layer's first clean-clone CI run (commit
 d715f9e). The stored mode's pattern, mac and wake-up rows have had no complete run yet (see below),
-and signoff/pending lists every row that is not met or not run in CI.
+and the mac rows fail during a refresh, as above. signoff/pending lists every row that is not met or
+not run in CI.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -165,9 +167,10 @@ reached its 90-minute bound. The write-port edges now carry a corner every 0.1 n
 do, which cured the same failure on the clock, but no run has confirmed it yet. The three stored
 benches run outside CI (`make stored`).
 
-The layer's CI run is far over the project's 30-minute aim: a stored bench costs about a minute of
-CPU a simulated microsecond, because the weight controller's 6,062 transistors are simulated at
-every step (doc/notes/layer-simulation-time.rst).
+Without the stored benches, CI ran in 1,792 s (its run of commit d49cd1a). With them it would be far
+over the project's 30-minute aim: a stored bench costs about a minute of CPU a simulated
+microsecond, because the weight controller's 6,062 transistors are simulated at every step
+(doc/notes/layer-simulation-time.rst).
 
 
 ## Files
